@@ -19,6 +19,15 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 rusage all
+
+* Leave HSPICE mode for the dc sweeps, because in it ngspice solves every
+* point from scratch: gmin stepping at each point at ss and ff, and the
+* input buffer lands on either side of its hysteresis. Sourcing the init
+* file applies the mode; the models were read in HSPICE mode.
+unset ngbehavior
+source {init}
+{sweeps}
+source {init}
 {analyses}
 .endc
 .end

@@ -1,17 +1,12 @@
-* {label} staircase
+* {label} sweep
 alter @rfix[resistance] = 1e-5
-alter vpad dc = 0
-alter vramp dc = {start}
-alter @vramp[pwl] = [ {staircase} ]
+alter vramp dc = 0
+alter @vramp[pwl] = [ 0 0 1 0 ]
 alter {data} dc = {data_level}
 alter @{data}[pulse] = [ {data_level} {data_level} 0 1n 1n 1 2 ]
 alter {enable} dc = {enable_level}
-option method=gear
-tran {period} {stop} {first} {max_step}
-option method=trap
-let run_end = time[length(time)-1]
-wrdata {end_file} run_end
-linearize
+dc vpad {start} {stop} {step}
 wrdata {file} v(pad) {currents}
+alter {data} dc = 0
 alter @{data}[pulse] = [ 0 0 0 1n 1n 1 2 ]
 rusage all

@@ -1,7 +1,7 @@
 Design review
 =============
 
-Each row is a failing case found in the plan or in the work, with what was done about it and the test or run that covers it. DR rows come from the review of the plan before any code, SR rows from the second review of the plan (cases read from the plan and the specification, nothing simulated by that review), and WR rows from the work itself and from the review of each change to the plan. "Not built yet" names the part that will carry the cover, and that part stands in ``signoff/pending`` until it is built.
+Each row is a failing case found in the plan or in the work, with what was done about it and the test or run that covers it. DR rows come from the review of the plan before any code, SR rows from the second review of the plan (cases read from the plan and the specification, nothing simulated by that review), RV rows from the review of the playback and proof part, and WR rows from the work itself and from the review of each change to the plan. "Not built yet" names the part that will carry the cover, and that part stands in ``signoff/pending`` until it is built.
 
 .. list-table::
    :header-rows: 1
@@ -50,8 +50,8 @@ Each row is a failing case found in the plan or in the work, with what was done 
    * - DR-8
      - ``dc vpad -3.63 7.26 0.05`` ends at 7.22 V, and an aborted sweep writes a short, well-formed file.
      - minor
-     - Every sweep must hold exactly 100 rows with both ends within 1 mV of -Vcc and 2Vcc, a transient must end at its stop time, and the log is read for aborts and errors. The sweeps are now staircases (WR-1).
-     - ``parse::tests``; ``sweeps_run_from_minus_vcc_to_two_vcc`` at every corner; ``garbled_cached_result_stops_the_configuration``. Lowered-VDDIO sweeps are not built yet (ISSO).
+     - The ``dc`` line steps 3Vcc/99 and stops half a step past 2Vcc. Every sweep must hold exactly 100 rows with both ends within 1 mV of -Vcc and 2Vcc, a transient must end at its stop time, and the log is read for aborts and errors.
+     - ``parse::tests``; ``deck::tests::sweep_axis_holds_one_hundred_points_at_every_corner`` (ngspice at each corner's Vcc, and a stop a whole step past 2Vcc giving 101 points); ``sweeps_run_from_minus_vcc_to_two_vcc`` at every corner; ``garbled_cached_result_stops_the_configuration``. Lowered-VDDIO sweeps are not built yet (ISSO).
    * - DR-9
      - ngspice's ``pwl()`` extrapolates past its last point, so Ku(t) and Kd(t) drift.
      - serious
@@ -87,11 +87,16 @@ Each row is a failing case found in the plan or in the work, with what was done 
      - serious
      - The pad pin is written with NA for R_pin, L_pin and C_pin, and its typ, min and max values go into [Package]. The playback reader is not built yet.
      - ``ibis::tests::data_columns_never_hold_na``; the peer reader on every written file.
-   * - WR-1
-     - A ``dc`` sweep of the pad at ss (125 C) or ff (-55 C) needs dynamic gmin stepping at every point, at any pad voltage, because Newton fails in the hold block (``sky130_fd_io__gpiov2_ctl_hld``). One output-low sweep took about 9 minutes at ss, and whole sessions would take well over 20 minutes.
+   * - RV-1
+     - The staircases that replaced ``dc`` sweeps (WR-1) cost 48 to 71 s each, three to eight times a ``dc`` sweep, and were reported to miss the static current by 0.33 mA at ss, output high, 4.05 V (34.92 mA against 34.59 mA).
      - serious
-     - The I-V sweeps are quasi-static staircases (100 levels held 100 ns after 10 ns ramps, gear integration, sampled by ``linearize`` at the end of each level). In the review of this change, staircases of 200 ns levels agreed with ``dc`` sweeps in all three pad states at every corner within 3.05 uA, at most 2.6% of a tolerance of 0.1% of the current with a 0.1 mA floor (``dc`` reference every eleventh level at ss and ff), and 100 ns gear levels at ss, output high, stayed within 0.21 of that tolerance.
-     - ``driver_tables_match_single_operating_points`` (a ``dc`` operating point against the [Pulldown] and [Pullup] tables); the step times in ``doc/budgets.rst``.
+     - The I-V sweeps are ``dc`` sweeps again, run with HSPICE mode left for their duration (WR-1). Rerun of 20 December 2026: the 0.33 mA is not a staircase error. The 34.59 mA ``dc`` figure comes from a deck run without the project's ``.spiceinit``, so the kit's models were read out of HSPICE mode (ngspice then warns that it ignores ``tref`` on the kit's generic resistors; the other differences were not traced), and such a deck gives 34.588 mA. With the models read as the project reads them, ``dc`` gives 34.940 mA in either mode and the staircase 34.921 mA. Over all three sweeps and corners the staircase stayed within 244 uA of ``dc`` (tt, output high, 4.6 V, of 307 mA), at most 1.6 times 0.1% of the current with a 0.1 mA floor.
+     - ``output_high_at_ss_matches_an_operating_point_within_twenty_microamperes`` (0.06 uA apart; note that the staircase's 19 uA at this point would also pass 20 uA); ``driver_tables_match_single_operating_points`` at tt; the step times in ``doc/budgets.rst``; ``scripts/probe_dc_mode.py``.
+   * - WR-1
+     - A ``dc`` sweep of the pad at ss or ff needs dynamic gmin stepping at every point. The cause is ngspice's HSPICE compatibility mode, which the kit's models need: in it the ``dc`` loop solves every point as a new operating point from junction initialisation, where out of it each point starts from the one before. Rerun with the present session header on 20 December 2026, one session per core: in HSPICE mode the output-low, output-high and disabled sweeps took 94, 93 and 87 s at tt (gmin stepping at 6 points in all), 327, 227 and 209 s at ss (at about every point), and the output-low sweep at ff 692 s before the run was stopped. Out of it they took 6, 7 and 8 s at tt, 11, 9 and 8 s at ss, and 32, 22 and 23 s at ff, with no gmin stepping at tt, at the first point of each sweep at ss, and at ff at the first two points and once near 2Vcc of each sweep.
+     - serious
+     - The models and netlist are read in HSPICE mode. The deck then unsets ``ngbehavior`` and sources ``.spiceinit``, which applies the mode anew (ngspice sets it whenever it reads a file), runs the ``dc`` sweeps, and sources ``.spiceinit`` again to restore HSPICE mode for the transient and AC analyses. A check deck with a behavioural source ``v(a)^2.4`` at -2 V read 4.0, 5.278 and 4.0 across the three steps, so the switch and the restore take effect. The pad netlist holds no behavioural source, whose value would change with the mode.
+     - ``scripts/probe_dc_mode.py`` on a session folder (both modes, with step times and gmin-stepping counts); ``deck::tests::sweep_session_runs_only_its_sweeps`` (sweeps between the switch and the restore, transients after it); ``output_high_at_ss_matches_an_operating_point_within_twenty_microamperes`` (an operating point in HSPICE mode against the sweep).
    * - WR-2
      - The staircase left the pad ramp source's DC value at -Vcc, so the C_comp AC run biased the pad at -Vcc/2 with the ground clamp conducting. At ff the capacitance came out negative.
      - serious
@@ -122,6 +127,31 @@ Each row is a failing case found in the plan or in the work, with what was done 
      - minor
      - Not built yet. The rule is in the pending row of gate modulation: those sweeps are staircases with their own range and row rule.
      - Not built yet (gate modulation).
+   * - WR-3
+     - ``linearize`` builds its own time axis, so a staircase that ngspice stops in its last level still gives 100 well-formed rows ending at 2Vcc.
+     - serious
+     - Closed with the staircase. A ``dc`` sweep writes one row per solved point, so a sweep that stops early is short and fails the row count and end checks.
+     - ``parse::tests::sweep_row_count``, ``sweep_last_point``.
+   * - WR-4
+     - The rule "stop half a step past 2Vcc" gave a 101-row staircase, because ``linearize`` rounds its length.
+     - minor
+     - Closed with the staircase. The half step serves the ``dc`` line as the plan meant it.
+     - ``deck::tests::sweep_axis_holds_one_hundred_points_at_every_corner``.
+   * - WR-5
+     - Three staircases of 200 ns levels cost about 4 core-minutes, so a push-pull session broke its budget.
+     - minor
+     - Closed with the staircase. The three ``dc`` sweeps of a push-pull session take 21 to 77 s in all, and the session times are in ``doc/budgets.rst``.
+     - ``doc/budgets.rst``.
+   * - WR-6
+     - With trapezoidal integration the high-impedance staircase kept up to 1.7 uA of ringing current between 0 and Vcc, where the true current is below 1 nA, so the clamp tables were not monotonic.
+     - minor
+     - Closed with the staircase. A ``dc`` sweep has no integration.
+     - ``clamp_tables_reproduce_the_high_impedance_sweep``; the leakage figures in the report.
+   * - WR-7
+     - The lowered-VDDIO sweeps of gate modulation, run as ``dc`` sweeps in HSPICE mode, paid the gmin-stepping penalty at ss and ff (5.6 s a point at ss, up to 10 s at ff), and they do not span -Vcc to 2Vcc.
+     - minor
+     - Not built yet. Out of HSPICE mode these can be ``dc`` sweeps too (WR-1), but that has not been run at lowered VDDIO. Their range and row rule are set with gate modulation.
+     - Not built yet (gate modulation).
    * - WR-8
      - A repair figure taken on the output-low current (3.37 A at -3.3 V) is not the ground-clamp current that the measurement names (3.29 A with the driver off).
      - minor
@@ -132,3 +162,8 @@ Each row is a failing case found in the plan or in the work, with what was done 
      - minor
      - None yet: the model keeps C_comp at Vcc/2 as the plan defines it, and the playback that would show the miss is not built. The case stands in the playback's pending row.
      - Run: the real-output test's output-disabled operating-point deck at tt with ``ac lin 1 1e7 1e7`` added, pad at 0.5 V, 1.65 V and 3.0 V, 19 December 2026; the C_comp table of ``build/report/report.md``. The playback check is not built yet.
+   * - WR-10
+     - Between the input buffer's thresholds its supply current depends on the pad's history. At tt, driver off, the VDDIO current is 1.96 mA at 1.9 V on a rising sweep and 0.07 mA on a falling one, and 0.77 against 0.21 mA at 1.4 V. The sweeps rise, so the rail-current table holds the rising branch, and a playback of a pad falling through this band would draw up to 1.9 mA too much from VDDIO, where the current bound of a weak class is near 0.2 mA.
+     - serious
+     - None yet, because the playback that would carry a second branch or the buffer's state is not built. The case stands in the playback's pending row.
+     - ``scripts/probe_dc_mode.py build/runs/strong_fast/tt`` (rising and falling disabled sweeps out of HSPICE mode), run of 20 December 2026. The playback check is not built yet.

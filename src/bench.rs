@@ -6,9 +6,10 @@ use anyhow::{bail, Context, Result};
 
 use crate::case::{Case, Column, PackageFile};
 use crate::characterise;
-use crate::deck::{Models, Pinout};
+use crate::deck::{self, Models, Pinout, Sweep};
 use crate::ibis;
 use crate::job::{self, Options};
+use crate::ngspice::{self, Job};
 use crate::table::{self, CURRENT_FLOOR};
 
 fn variable(name: &str) -> Result<String> {
@@ -51,7 +52,7 @@ pub fn ports(path: &Path, cell: &str) -> Result<Vec<String>> {
     bail!("netlist {} defines no subcircuit {}", path.display(), cell)
 }
 
-/// `efferent-drive bench`: characterise the CI sample at signoff's corner and judge the written models.
+/// `efferent-drive bench`: the CI sample's models from the main job's runs, judged against fresh high-impedance sweeps at signoff's corner.
 pub fn run(case_path: &Path, options: &Options) -> Result<()> {
     let case = Case::load(case_path)?;
     let corner_name = variable("SIGNOFF_CORNER")?;
@@ -91,24 +92,23 @@ pub fn run(case_path: &Path, options: &Options) -> Result<()> {
         bail!("main-job run {}/{} failed: {}", configuration, corner, error);
     }
 
-    // Fresh runs at this corner from signoff's header and netlist
-    eprintln!("bench: fresh runs at {} from signoff's header and netlist", corner.name);
+    // Rerun at this corner, from signoff's header and netlist, the one analysis behind a printed figure
+    eprintln!("bench: fresh high-impedance sweeps at {} from signoff's header and netlist", corner.name);
     let signoff_ports = ports(&netlist, &case.cell)?;
     let signoff_pinout = Pinout::new(&case, &signoff_ports)?;
-    let bench_folder = folder.join("fresh");
-    let fresh_folder = move |configuration: &str, _corner: &str| bench_folder.join(configuration);
-    let (fresh, failures) = job::characterise(
-        &case,
-        &case.ci_sample,
-        std::slice::from_ref(&corner.name),
-        &Models::Header(header),
-        &netlist,
-        &signoff_pinout,
-        options,
-        &fresh_folder,
-    )?;
-    if let Some((configuration, corner, error)) = failures.first() {
-        bail!("bench run {}/{} failed: {}", configuration, corner, error);
+    let mut jobs = Vec::new();
+    let mut plans = Vec::new();
+    for name in &case.ci_sample {
+        let configuration = case.configuration(name)?;
+        let (deck, plan) = deck::sweep_session(&case, configuration, &corner, &Models::Header(header.clone()), &netlist, &signoff_pinout, &[Sweep::HighImpedance])?;
+        jobs.push(Job { name: format!("fresh/{}/{}", name, corner.name), folder: folder.join("fresh").join(name), deck, outputs: plan.outputs() });
+        plans.push(plan);
+    }
+    let mut fresh = Vec::new();
+    for ((name, plan), outcome) in case.ci_sample.iter().zip(&plans).zip(ngspice::run_all(&jobs, options.workers, &options.cache)?) {
+        let outcome = outcome.with_context(|| format!("bench run {}/{} failed", name, corner.name))?;
+        let run = characterise::read_sweeps(plan, &signoff_pinout, &outcome.folder).with_context(|| format!("bench run {}/{}", name, corner.name))?;
+        fresh.push(run.sweeps);
     }
 
     let column = [Column::Typ, Column::Min, Column::Max]
@@ -122,11 +122,7 @@ pub fn run(case_path: &Path, options: &Options) -> Result<()> {
         let ordered = characterise::columns(&case, configuration, &runs)?;
         let (file, figures) = characterise::model(&case, case.configuration(configuration)?, ordered, &package.columns(), Vec::new())?;
         let this = figures.endpoint_pct.iter().map(|(_, values)| values[column]).fold(0.0, f64::max);
-        let fresh_run = &fresh
-            .iter()
-            .find(|session| &session.configuration == configuration)
-            .context("no fresh run")?
-            .run;
+        let fresh_sweeps = &fresh[case.ci_sample.iter().position(|name| name == configuration).context("no fresh run")?];
         let gnd = file.model.gnd_clamp.as_ref().context("no [GND Clamp]")?;
         let power = file.model.power_clamp.as_ref().context("no [POWER Clamp]")?;
         let pick = |table: &ibis::IvTable| match column {
@@ -138,8 +134,8 @@ pub fn run(case_path: &Path, options: &Options) -> Result<()> {
             (&gnd.v, &pick(gnd)),
             (&power.v, &pick(power)),
             corner.vddio,
-            &fresh_run.sweeps.v,
-            &fresh_run.sweeps.hiz,
+            &fresh_sweeps.v,
+            &fresh_sweeps.hiz,
             CURRENT_FLOOR,
         )?;
         println!("* {} at {}: endpoint {:.4}%, clamp split {:.4}%", configuration, corner.name, this, this_split);

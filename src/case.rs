@@ -135,10 +135,6 @@ impl Corner {
 #[derive(Debug, Clone, Deserialize)]
 #[serde(deny_unknown_fields)]
 pub struct Simulation {
-    /// Time each level of an I-V staircase is held, in seconds.
-    pub sweep_level_time: f64,
-    /// Ramp between two levels of an I-V staircase, in seconds.
-    pub sweep_ramp_time: f64,
     /// Largest time step of an edge, in seconds.
     pub edge_max_step: f64,
     /// Window of one edge, counted in largest time steps.
@@ -217,8 +213,6 @@ impl Case {
 
         let simulation = &self.simulation;
         for (key, value) in [
-            ("sweep_level_time", simulation.sweep_level_time),
-            ("sweep_ramp_time", simulation.sweep_ramp_time),
             ("edge_max_step", simulation.edge_max_step),
             ("data_delay", simulation.data_delay),
             ("data_transition", simulation.data_transition),
@@ -405,8 +399,6 @@ vddio = 3.63
 column = "max"
 
 [simulation]
-sweep_level_time = 2e-7
-sweep_ramp_time = 1e-8
 edge_max_step = 1e-9
 edge_window_steps = 300
 data_delay = 1e-9

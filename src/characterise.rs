@@ -5,7 +5,7 @@ use std::path::{Path, PathBuf};
 use anyhow::{bail, Context, Result};
 
 use crate::case::{Case, Class, Column, Configuration, Corner};
-use crate::deck::{self, Deck, Fixture, Models, Pinout, Plan};
+use crate::deck::{self, Deck, Fixture, Models, Pinout, Plan, Sweep, SweepPlan};
 use crate::ibis::{self, Tmm};
 use crate::ngspice::Job;
 use crate::parse::{self, into_buffer, Data};
@@ -175,22 +175,6 @@ fn crossing(t: &[f64], v: &[f64], level: f64, rising: bool, from: f64, until: f6
     None
 }
 
-/// A staircase must have run to its end and every row must sit on its level.
-pub fn check_staircase(end: &Data, data: &Data, staircase: &deck::Staircase) -> Result<()> {
-    let last = end.column("run_end")?.first().copied().with_context(|| format!("{} holds no row", end.path.display()))?;
-    let stop = staircase.sample(deck::SWEEP_POINTS - 1);
-    if (last - stop).abs() > 1e-6 * stop {
-        bail!("staircase {} stopped at {:e} s, before its last level ends at {:e} s", data.path.display(), last, stop);
-    }
-    for (index, value) in data.column("v(pad)")?.iter().enumerate() {
-        let level = staircase.voltage(index);
-        if (value - level).abs() > 1e-3 {
-            bail!("{}:{}: pad at {} V, not on its level of {} V", data.path.display(), index + 2, value, level);
-        }
-    }
-    Ok(())
-}
-
 /// Total pad current of a driven state as an IBIS simulator adds its tables.
 pub fn state_current(tables: &CornerTables, high: bool, v: &[f64]) -> Result<Vec<f64>> {
     let vcc = tables.vcc;
@@ -213,19 +197,28 @@ pub fn analyse(configuration: &Configuration, corner: &Corner, plan: &Plan, pino
     analyse_inner(corner, plan, pinout, folder).with_context(context)
 }
 
-fn analyse_inner(corner: &Corner, plan: &Plan, pinout: &Pinout, folder: &Path) -> Result<CornerRun> {
-    let vcc = plan.vcc;
+/// The I-V sweeps of one session, read and checked.
+#[derive(Debug, Clone)]
+pub struct SweepRun {
+    pub sweeps: Sweeps,
+    /// Largest sum of currents into the cell over every sweep row, in amperes.
+    pub balance: f64,
+    /// Largest current at any terminal over the sweeps, for scale.
+    pub largest_current: f64,
+    pub low_terminals: Option<Terminals>,
+    pub hiz_terminals: Terminals,
+}
 
-    // I-V sweeps
+/// Read every sweep of a plan: exactly 100 rows from -Vcc to 2Vcc, each end within 1 mV.
+pub fn read_sweeps(plan: &SweepPlan, pinout: &Pinout, folder: &Path) -> Result<SweepRun> {
     let mut low = None;
     let mut high = None;
     let mut hiz = None;
     let mut balance: f64 = 0.0;
     let mut largest: f64 = 0.0;
-    for (_, file) in &plan.sweeps {
-        let data = read(folder, file)?;
-        parse::check_sweep(&data, "v(pad)", plan.sweep_start, plan.sweep_stop, deck::SWEEP_POINTS)?;
-        check_staircase(&read(folder, &deck::end_file(file))?, &data, &plan.staircase)?;
+    for sweep in &plan.sweeps {
+        let data = read(folder, sweep.file())?;
+        parse::check_sweep(&data, "v(pad)", plan.axis.first, plan.axis.last, deck::SWEEP_POINTS)?;
         let v = data.column("v(pad)")?.to_vec();
         let currents = terminals(&data, pinout)?;
         for (row, sum) in currents.balance().iter().enumerate() {
@@ -234,22 +227,29 @@ fn analyse_inner(corner: &Corner, plan: &Plan, pinout: &Pinout, folder: &Path) -
                 largest = largest.max(value.abs());
             }
         }
-        match file.as_str() {
-            "sweep_low.txt" => low = Some((v, currents)),
-            "sweep_high.txt" => high = Some((v, currents)),
-            "sweep_hiz.txt" => hiz = Some((v, currents)),
-            other => bail!("no sweep is named {}", other),
+        match sweep {
+            Sweep::Low => low = Some((v, currents)),
+            Sweep::High => high = Some((v, currents)),
+            Sweep::HighImpedance => hiz = Some((v, currents)),
         }
     }
     let (v, hiz_terminals) = hiz.context("the session wrote no high-impedance sweep")?;
     let sweeps = Sweeps {
-        vcc,
+        vcc: plan.vcc,
         hiz: hiz_terminals.pad.clone(),
         hiz_vddio: hiz_terminals.vddio.clone(),
         low: low.as_ref().map(|(axis, currents)| onto(&v, axis, &currents.pad)),
         high: high.as_ref().map(|(axis, currents)| onto(&v, axis, &currents.pad)),
         v,
     };
+    Ok(SweepRun { sweeps, balance, largest_current: largest, low_terminals: low.map(|(_, currents)| currents), hiz_terminals })
+}
+
+fn analyse_inner(corner: &Corner, plan: &Plan, pinout: &Pinout, folder: &Path) -> Result<CornerRun> {
+    let vcc = plan.vcc;
+
+    // I-V sweeps
+    let SweepRun { sweeps, balance, largest_current, low_terminals, hiz_terminals } = read_sweeps(&plan.sweep, pinout, folder)?;
     let tables = corner_tables(&sweeps)?;
 
     // V-t waveforms
@@ -337,8 +337,8 @@ fn analyse_inner(corner: &Corner, plan: &Plan, pinout: &Pinout, folder: &Path) -
         rising_threshold,
         falling_threshold,
         balance,
-        largest_current: largest,
-        low_terminals: low.map(|(_, currents)| currents),
+        largest_current,
+        low_terminals,
         hiz_terminals,
     })
 }
@@ -353,7 +353,7 @@ fn step_times(log: &Path, plan: &Plan) -> Result<Vec<(String, f64)>> {
         .collect::<std::result::Result<_, _>>()
         .with_context(|| format!("{}: an elapsed-time line does not parse", log.display()))?;
     let mut names = vec!["load".to_string()];
-    names.extend(plan.sweeps.iter().map(|(label, _)| format!("{} staircase", label)));
+    names.extend(plan.sweep.sweeps.iter().map(|sweep| format!("{} sweep", sweep.label())));
     names.extend(plan.fixtures.iter().map(|fixture| format!("edges into 50 ohm to {}", fixture.name)));
     names.push("C_comp".to_string());
     names.push("thresholds".to_string());
@@ -651,67 +651,6 @@ pub fn columns<'a>(case: &Case, configuration: &str, runs: &'a [CornerRun]) -> R
 #[cfg(test)]
 mod tests {
     use super::*;
-    use crate::deck::{number, Staircase, SWEEP_POINTS};
-
-    fn staircase_run(name: &str, cut: Option<f64>) -> (Data, Data, Staircase) {
-        let staircase = Staircase { start: -3.3, step: 0.1, level: 1e-7, ramp: 1e-8 };
-        let folder = std::env::temp_dir().join(format!("efferent-staircase-{}-{}", name, std::process::id()));
-        std::fs::create_dir_all(&folder).unwrap();
-        let stop_line = cut.map(|time| format!("stop when time > {}\n", number(time))).unwrap_or_default();
-        let deck = format!(
-            "* staircase into a resistor\nvramp pad 0 dc {start} pwl({pwl})\nr1 pad 0 1k\n.control\nset wr_singlescale\nset wr_vecnames\n{stop_line}tran {period} {stop} {first} {max}\nlet run_end = time[length(time)-1]\nwrdata end.txt run_end\nlinearize\nwrdata sweep.txt v(pad)\n.endc\n.end\n",
-            start = number(staircase.start),
-            pwl = staircase.pwl(),
-            period = number(staircase.period()),
-            stop = number(staircase.sample(SWEEP_POINTS - 1)),
-            first = number(staircase.sample(0)),
-            max = number(staircase.level / 4.0),
-        );
-        std::fs::write(folder.join("deck.sp"), deck).unwrap();
-        let status = std::process::Command::new("ngspice")
-            .args(["-b", "deck.sp"])
-            .current_dir(&folder)
-            .stdout(std::process::Stdio::null())
-            .stderr(std::process::Stdio::null())
-            .status()
-            .expect("ngspice must be on PATH for this test");
-        assert!(status.success());
-        let end = parse::read_wrdata(&folder.join("end.txt")).unwrap();
-        let data = parse::read_wrdata(&folder.join("sweep.txt")).unwrap();
-        (end, data, staircase)
-    }
-
-    #[test]
-    fn whole_staircase_passes() {
-        eprintln!("staircase: a whole run passes with 100 rows on their levels");
-        let (end, data, staircase) = staircase_run("whole", None);
-        assert_eq!(data.rows(), SWEEP_POINTS);
-        check_staircase(&end, &data, &staircase).unwrap();
-    }
-
-    #[test]
-    fn staircase_cut_in_its_last_level_fails() {
-        eprintln!("staircase: a run stopped 50 ns into its last level fails, though linearize still gives 100 rows");
-        let (end, data, staircase) = {
-            let staircase = Staircase { start: -3.3, step: 0.1, level: 1e-7, ramp: 1e-8 };
-            staircase_run("cut", Some(staircase.sample(SWEEP_POINTS - 2) + staircase.ramp + 5e-8))
-        };
-        assert_eq!(data.rows(), SWEEP_POINTS);
-        let message = format!("{:#}", check_staircase(&end, &data, &staircase).unwrap_err());
-        assert!(message.contains("stopped"), "{}", message);
-    }
-
-    #[test]
-    fn row_off_its_level_fails() {
-        eprintln!("staircase: a row 1.1 mV off its level fails, 0.9 mV passes");
-        let (end, mut data, staircase) = staircase_run("off", None);
-        let column = data.names.iter().position(|name| name == "v(pad)").unwrap();
-        data.columns[column][40] = staircase.voltage(40) + 0.9e-3;
-        check_staircase(&end, &data, &staircase).unwrap();
-        data.columns[column][40] = staircase.voltage(40) + 1.1e-3;
-        let message = format!("{:#}", check_staircase(&end, &data, &staircase).unwrap_err());
-        assert!(message.contains(":42:"), "{}", message);
-    }
 
     fn figures(endpoint: [f64; 3], split: [f64; 3]) -> Figures {
         Figures {

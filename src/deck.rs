@@ -162,39 +162,72 @@ fn threshold_times(ramp: f64) -> (f64, f64, f64, f64) {
     (ramp, 1.1 * ramp, 2.1 * ramp, 2.2 * ramp)
 }
 
-/// Quasi-static pad staircase of an I-V sweep: each level is held, then a short ramp leads to the next.
-#[derive(Debug, Clone, Copy)]
-pub struct Staircase {
-    pub start: f64,
-    pub step: f64,
-    pub level: f64,
-    pub ramp: f64,
+/// One I-V sweep of the pad, by the state of the driver.
+#[derive(Debug, Clone, Copy, PartialEq, Eq)]
+pub enum Sweep {
+    Low,
+    High,
+    HighImpedance,
 }
 
-impl Staircase {
-    pub fn period(&self) -> f64 {
-        self.level + self.ramp
-    }
-
-    /// End of level `index`, where the pad current is read.
-    pub fn sample(&self, index: usize) -> f64 {
-        self.level + index as f64 * self.period()
-    }
-
-    pub fn voltage(&self, index: usize) -> f64 {
-        self.start + index as f64 * self.step
-    }
-
-    /// PWL pairs of the whole staircase.
-    pub fn pwl(&self) -> String {
-        let mut points = vec![(0.0, self.voltage(0))];
-        for index in 1..SWEEP_POINTS {
-            points.push((self.sample(index - 1), self.voltage(index - 1)));
-            points.push((self.sample(index - 1) + self.ramp, self.voltage(index)));
+impl Sweep {
+    pub fn label(self) -> &'static str {
+        match self {
+            Sweep::Low => "output low",
+            Sweep::High => "output high",
+            Sweep::HighImpedance => "high-impedance",
         }
-        points.push((self.sample(SWEEP_POINTS - 1) + self.period(), self.voltage(SWEEP_POINTS - 1)));
-        points.iter().map(|(time, volts)| format!("{} {}", number(*time), number(*volts))).collect::<Vec<_>>().join(" ")
     }
+
+    pub fn file(self) -> &'static str {
+        match self {
+            Sweep::Low => "sweep_low.txt",
+            Sweep::High => "sweep_high.txt",
+            Sweep::HighImpedance => "sweep_hiz.txt",
+        }
+    }
+
+    /// Sweeps that a configuration's class needs, in the order they run.
+    pub fn of(configuration: &Configuration) -> Vec<Sweep> {
+        match (configuration.drives(), configuration.class) {
+            (false, _) => vec![Sweep::HighImpedance],
+            (true, Class::OpenDrain) => vec![Sweep::Low, Sweep::HighImpedance],
+            (true, _) => vec![Sweep::Low, Sweep::High, Sweep::HighImpedance],
+        }
+    }
+}
+
+/// Pad axis of every I-V sweep: -Vcc to 2Vcc in exactly 99 equal steps.
+#[derive(Debug, Clone, Copy)]
+pub struct SweepAxis {
+    pub first: f64,
+    pub last: f64,
+    pub step: f64,
+}
+
+impl SweepAxis {
+    pub fn new(vcc: f64) -> SweepAxis {
+        SweepAxis { first: -vcc, last: 2.0 * vcc, step: 3.0 * vcc / (SWEEP_POINTS as f64 - 1.0) }
+    }
+
+    /// Stop value of the `dc` line. ngspice drops the last point when rounding leaves the stop a hair past the final step, so the stop lies half a step beyond it.
+    pub fn stop(&self) -> f64 {
+        self.last + self.step / 2.0
+    }
+
+    /// Start, stop and step of the `dc` line, as the deck writes them.
+    pub fn fields(&self) -> [(&'static str, String); 3] {
+        [("start", number(self.first)), ("stop", number(self.stop())), ("step", number(self.step))]
+    }
+}
+
+/// The sweeps of one session, with the currents each writes.
+#[derive(Debug, Clone)]
+pub struct SweepPlan {
+    pub vcc: f64,
+    pub axis: SweepAxis,
+    pub sweeps: Vec<Sweep>,
+    pub currents: Vec<String>,
 }
 
 /// Timing of one fixture run that holds a rising and then a falling edge.
@@ -241,10 +274,7 @@ pub struct Fixture {
 pub struct Plan {
     pub vcc: f64,
     pub vccd: f64,
-    pub sweep_start: f64,
-    pub sweep_stop: f64,
-    pub staircase: Staircase,
-    pub sweeps: Vec<(String, String)>,
+    pub sweep: SweepPlan,
     pub fixtures: Vec<Fixture>,
     pub edges: EdgeTiming,
     pub ccomp_file: String,
@@ -255,15 +285,15 @@ pub struct Plan {
     pub currents: Vec<String>,
 }
 
-/// File that holds the last raw time point of a staircase, which `linearize` would hide.
-pub fn end_file(file: &str) -> String {
-    format!("{}_end.txt", file.trim_end_matches(".txt"))
+impl SweepPlan {
+    pub fn outputs(&self) -> Vec<String> {
+        self.sweeps.iter().map(|sweep| sweep.file().to_string()).collect()
+    }
 }
 
 impl Plan {
     pub fn outputs(&self) -> Vec<String> {
-        let mut files: Vec<String> = self.sweeps.iter().map(|(_, file)| file.clone()).collect();
-        files.extend(self.sweeps.iter().map(|(_, file)| end_file(file)));
+        let mut files = self.sweep.outputs();
         files.extend(self.fixtures.iter().map(|fixture| fixture.file.clone()));
         files.push(self.ccomp_file.clone());
         files.push(self.ccomp_bias_file.clone());
@@ -374,6 +404,83 @@ pub fn operating_point(
     )
 }
 
+/// The dc sweeps of a session, in the order given.
+fn sweep_steps(configuration: &Configuration, corner: &Corner, pinout: &Pinout, which: &[Sweep]) -> Result<(Vec<String>, SweepPlan)> {
+    let vccd = corner.vccd;
+    let data = pinout.source_of(Role::Data)?;
+    let enable = pinout.source_of(Role::OutputEnable)?;
+    let currents = pinout.current_vectors();
+    let axis = SweepAxis::new(corner.vddio);
+    let mut steps = Vec::new();
+    for sweep in which {
+        let (data_level, enable_level) = match sweep {
+            Sweep::Low => (0.0, 0.0),
+            Sweep::High => (vccd, 0.0),
+            Sweep::HighImpedance => (0.0, vccd),
+        };
+        if *sweep != Sweep::HighImpedance && !configuration.drives() {
+            bail!("configuration {} has no driver, so it has no {} sweep", configuration.name, sweep.label());
+        }
+        let mut values = vec![
+            ("label", sweep.label().to_string()),
+            ("data", data.clone()),
+            ("data_level", number(data_level)),
+            ("enable", enable.clone()),
+            ("enable_level", number(enable_level)),
+            ("file", sweep.file().to_string()),
+            ("currents", currents.join(" ")),
+        ];
+        values.extend(axis.fields());
+        steps.push(fill(SWEEP, &values)?);
+    }
+    Ok((steps, SweepPlan { vcc: corner.vddio, axis, sweeps: which.to_vec(), currents }))
+}
+
+/// Session text around the sweeps and the other analyses.
+#[allow(clippy::too_many_arguments)]
+fn session_text(
+    case: &Case,
+    configuration: &Configuration,
+    corner: &Corner,
+    models: &Models,
+    netlist: &Path,
+    pinout: &Pinout,
+    sweeps: &[String],
+    analyses: &[String],
+) -> Result<String> {
+    let (ports, sources) = cell_lines(configuration, corner, pinout, 0.0, f64::from(configuration.oe_n) * corner.vccd)?;
+    fill(
+        SESSION,
+        &[
+            ("configuration", configuration.name.clone()),
+            ("corner", corner.name.clone()),
+            ("models", models_lines(models, corner)),
+            ("netlist", netlist.display().to_string()),
+            ("ports", ports),
+            ("cell", case.cell.clone()),
+            ("sources", sources),
+            ("init", crate::ngspice::INIT.to_string()),
+            ("sweeps", sweeps.join("\n")),
+            ("analyses", analyses.join("\n")),
+        ],
+    )
+}
+
+/// A session that runs only the given sweeps, for checks that read nothing else.
+pub fn sweep_session(
+    case: &Case,
+    configuration: &Configuration,
+    corner: &Corner,
+    models: &Models,
+    netlist: &Path,
+    pinout: &Pinout,
+    which: &[Sweep],
+) -> Result<(String, SweepPlan)> {
+    let (sweeps, plan) = sweep_steps(configuration, corner, pinout, which)?;
+    let text = session_text(case, configuration, corner, models, netlist, pinout, &sweeps, &[])?;
+    Ok((text, plan))
+}
+
 /// Build the session deck of one configuration at one corner.
 pub fn session(
     case: &Case,
@@ -385,50 +492,15 @@ pub fn session(
 ) -> Result<Deck> {
     let vcc = corner.vddio;
     let vccd = corner.vccd;
-    let models_text = models_lines(models, corner);
-    let (ports, sources) = cell_lines(configuration, corner, pinout, 0.0, f64::from(configuration.oe_n) * vccd)?;
+    let (sweeps, sweep) = sweep_steps(configuration, corner, pinout, &Sweep::of(configuration))?;
 
-    // Analyses
+    // Transient and AC analyses
     let data = pinout.source_of(Role::Data)?;
     let enable = pinout.source_of(Role::OutputEnable)?;
     let currents = pinout.current_vectors();
     let current_list = currents.join(" ");
-    let step = 3.0 * vcc / (SWEEP_POINTS as f64 - 1.0);
-    let start = -vcc;
     let enable_driver = if configuration.drives() { 0.0 } else { vccd };
-
     let mut analyses = Vec::new();
-    let mut sweeps = Vec::new();
-    let mut sweep_kinds = vec![("high-impedance", "sweep_hiz.txt", 0.0, vccd)];
-    if configuration.drives() {
-        sweep_kinds.insert(0, ("output low", "sweep_low.txt", 0.0, enable_driver));
-        if configuration.class != Class::OpenDrain {
-            sweep_kinds.insert(1, ("output high", "sweep_high.txt", vccd, enable_driver));
-        }
-    }
-    let staircase = Staircase { start, step, level: case.simulation.sweep_level_time, ramp: case.simulation.sweep_ramp_time };
-    for (label, file, data_level, enable_level) in sweep_kinds {
-        analyses.push(fill(
-            SWEEP,
-            &[
-                ("label", label.to_string()),
-                ("start", number(start)),
-                ("staircase", staircase.pwl()),
-                ("data", data.clone()),
-                ("data_level", number(data_level)),
-                ("enable", enable.clone()),
-                ("enable_level", number(enable_level)),
-                ("period", number(staircase.period())),
-                ("stop", number(staircase.sample(SWEEP_POINTS - 1))),
-                ("first", number(staircase.sample(0))),
-                ("max_step", number(staircase.level / 4.0)),
-                ("end_file", end_file(file)),
-                ("file", file.to_string()),
-                ("currents", current_list.clone()),
-            ],
-        )?);
-        sweeps.push((label.to_string(), file.to_string()));
-    }
 
     let simulation = &case.simulation;
     let edges = EdgeTiming {
@@ -506,29 +578,13 @@ pub fn session(
         ],
     )?);
 
-    let text = fill(
-        SESSION,
-        &[
-            ("configuration", configuration.name.clone()),
-            ("corner", corner.name.clone()),
-            ("models", models_text),
-            ("netlist", netlist.display().to_string()),
-            ("ports", ports),
-            ("cell", case.cell.clone()),
-            ("sources", sources),
-            ("analyses", analyses.join("\n")),
-        ],
-    )?;
-
+    let text = session_text(case, configuration, corner, models, netlist, pinout, &sweeps, &analyses)?;
     Ok(Deck {
         text,
         plan: Plan {
             vcc,
             vccd,
-            sweep_start: start,
-            sweep_stop: 2.0 * vcc,
-            staircase,
-            sweeps,
+            sweep,
             fixtures,
             edges,
             ccomp_file,
@@ -581,24 +637,89 @@ mod tests {
         assert!(format!("{:#}", Pinout::new(&twice, &ports(&case)).unwrap_err()).contains("VDDA"));
     }
 
+    /// Rows and pad values of a `dc` sweep of a resistor over the axis of `vcc`.
+    fn ngspice_sweep(name: &str, vcc: f64, stop: f64) -> Vec<f64> {
+        let axis = SweepAxis::new(vcc);
+        let folder = std::env::temp_dir().join(format!("efferent-axis-{}-{}", name, std::process::id()));
+        std::fs::create_dir_all(&folder).unwrap();
+        let deck = format!(
+            "* axis\nvpad pad 0 dc 0\nr1 pad 0 1k\n.control\nset wr_singlescale\nset wr_vecnames\ndc vpad {} {} {}\nwrdata sweep.txt v(pad)\n.endc\n.end\n",
+            number(axis.first),
+            number(stop),
+            number(axis.step)
+        );
+        std::fs::write(folder.join("deck.sp"), deck).unwrap();
+        let status = std::process::Command::new("ngspice")
+            .args(["-b", "deck.sp"])
+            .current_dir(&folder)
+            .stdout(std::process::Stdio::null())
+            .stderr(std::process::Stdio::null())
+            .status()
+            .expect("ngspice must be on PATH for this test");
+        assert!(status.success());
+        let data = crate::parse::read_wrdata(&folder.join("sweep.txt")).unwrap();
+        data.column("v(pad)").unwrap().to_vec()
+    }
+
     #[test]
-    fn staircase_levels_and_samples() {
-        eprintln!("staircase: 100 levels from -Vcc to 2Vcc, sampled at the end of each level");
-        let vcc = 3.63;
-        let staircase = Staircase { start: -vcc, step: 3.0 * vcc / 99.0, level: 1e-7, ramp: 1e-8 };
-        assert!((staircase.voltage(0) + vcc).abs() < 1e-12);
-        assert!((staircase.voltage(SWEEP_POINTS - 1) - 2.0 * vcc).abs() < 1e-12);
-        let pairs: Vec<f64> = staircase.pwl().split_whitespace().map(|word| word.parse().unwrap()).collect();
-        let times: Vec<f64> = pairs.iter().step_by(2).copied().collect();
-        let volts: Vec<f64> = pairs.iter().skip(1).step_by(2).copied().collect();
-        assert!(times.windows(2).all(|pair| pair[1] > pair[0]));
-        for index in [0, 57, 99] {
-            let at = staircase.sample(index);
-            let value = crate::table::interp(&times, &volts, at);
-            assert!((value - staircase.voltage(index)).abs() < 1e-9, "level {} reads {}", index, value);
-            let before = crate::table::interp(&times, &volts, at - staircase.level / 2.0);
-            assert!((before - staircase.voltage(index)).abs() < 1e-9, "level {} is not flat", index);
+    fn sweep_axis_holds_one_hundred_points_at_every_corner() {
+        let case = case();
+        for corner in &case.corners {
+            eprintln!("sweep axis: {} (Vcc {} V) in ngspice", corner.name, corner.vddio);
+            let vcc = corner.vddio;
+            let axis = SweepAxis::new(vcc);
+            assert!((axis.step * 99.0 - 3.0 * vcc).abs() < 1e-12);
+            assert!((axis.stop() - (2.0 * vcc + 1.5 * vcc / 99.0)).abs() < 1e-12);
+            let values = ngspice_sweep(&corner.name, vcc, axis.stop());
+            assert_eq!(values.len(), SWEEP_POINTS, "{}", corner.name);
+            assert!((values[0] + vcc).abs() < 1e-3);
+            assert!((values[SWEEP_POINTS - 1] - 2.0 * vcc).abs() < 1e-3, "{} ends at {}", corner.name, values[SWEEP_POINTS - 1]);
         }
+
+        eprintln!("sweep axis: a stop a whole step past 2Vcc gives a 101st point, which the sweep check refuses");
+        let axis = SweepAxis::new(3.3);
+        let values = ngspice_sweep("long", 3.3, axis.last + axis.step);
+        assert_eq!(values.len(), SWEEP_POINTS + 1);
+    }
+
+    #[test]
+    fn sweeps_follow_the_class() {
+        eprintln!("sweeps: push-pull has three, open-drain no output-high, input-only the disabled sweep alone");
+        let case = case();
+        let of = |name: &str| Sweep::of(case.configuration(name).unwrap());
+        assert_eq!(of("strong_fast"), vec![Sweep::Low, Sweep::High, Sweep::HighImpedance]);
+        assert_eq!(of("weak_pullup"), vec![Sweep::Low, Sweep::High, Sweep::HighImpedance]);
+        assert_eq!(of("open_drain_low"), vec![Sweep::Low, Sweep::HighImpedance]);
+        assert_eq!(of("input_only"), vec![Sweep::HighImpedance]);
+    }
+
+    #[test]
+    fn sweep_session_runs_only_its_sweeps() {
+        eprintln!("deck: a sweep session holds its dc sweeps between the mode switches and no transient or AC analysis");
+        let case = case();
+        let pinout = Pinout::new(&case, &ports(&case)).unwrap();
+        let corner = case.corner("ss").unwrap();
+        let models = Models::Header(PathBuf::from("/nowhere/header.sp"));
+        let (text, plan) =
+            sweep_session(&case, case.configuration("strong_fast").unwrap(), corner, &models, Path::new("/nowhere/pad.sp"), &pinout, &[Sweep::HighImpedance]).unwrap();
+        assert_eq!(plan.outputs(), vec!["sweep_hiz.txt".to_string()]);
+        assert_eq!(text.matches("\ndc vpad ").count(), 1);
+        assert!(!text.contains("\ntran ") && !text.contains("\nac "));
+        let off = text.find("unset ngbehavior").unwrap();
+        let sweep = text.find("\ndc vpad ").unwrap();
+        let sources: Vec<usize> = text.match_indices("source .spiceinit").map(|(index, _)| index).collect();
+        assert_eq!(sources.len(), 2);
+        assert!(off < sources[0] && sources[0] < sweep && sweep < sources[1]);
+
+        eprintln!("deck: the full session puts every dc sweep before the mode is restored");
+        let deck = session(&case, case.configuration("strong_fast").unwrap(), corner, &models, Path::new("/nowhere/pad.sp"), &pinout).unwrap();
+        let restore = deck.text.rfind("source .spiceinit").unwrap();
+        assert_eq!(deck.text.matches("\ndc vpad ").count(), 3);
+        assert!(deck.text.rfind("\ndc vpad ").unwrap() < restore);
+        assert!(deck.text.find("\ntran ").unwrap() > restore);
+
+        eprintln!("deck: input-only has no output-low sweep");
+        assert!(sweep_session(&case, case.configuration("input_only").unwrap(), corner, &models, Path::new("/n.sp"), &pinout, &[Sweep::Low]).is_err());
     }
 
     #[test]

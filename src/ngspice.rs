@@ -18,9 +18,10 @@ use crate::parse;
 pub const DECK: &str = "deck.sp";
 pub const LOG: &str = "ngspice.log";
 pub const KEY: &str = "cache.key";
+pub const INIT: &str = ".spiceinit";
 
-/// The kit needs HSPICE compatibility for its model cards.
-pub const SPICEINIT: &str = "set ngbehavior=hsa\nset ng_nomodcheck\n";
+/// The kit needs HSPICE compatibility for its model cards. The script marker lets a deck source the file again to change modes.
+pub const SPICEINIT: &str = "*ng_script\nset ngbehavior=hsa\nset ng_nomodcheck\n";
 
 #[derive(Debug, Clone)]
 pub struct Job {
@@ -198,7 +199,7 @@ fn run_one(job: &Job, cache: &Path, hasher: &Hasher, version: &str) -> Result<Ou
         }
     }
     fs::write(folder.join(DECK), &job.deck)?;
-    fs::write(folder.join(".spiceinit"), SPICEINIT)?;
+    fs::write(folder.join(INIT), SPICEINIT)?;
 
     let key = hasher.key(&job.deck, &folder, version).with_context(|| format!("run {}", job.name))?;
     let mut kept: Vec<String> = job.outputs.clone();

@@ -220,14 +220,15 @@ fn ramp_matches_a_hand_calculation() {
     }
 }
 
-fn operating_point(name: &str, pad: f64, data_level: f64, enable_level: f64) -> f64 {
+fn operating_point(corner: &str, name: &str, pad: f64, data_level: f64, enable_level: f64) -> f64 {
     let real = real();
     let case = &real.case;
-    let corner = case.corner("tt").unwrap();
+    let corner = case.corner(corner).unwrap();
     let configuration = case.configuration(CONFIGURATION).unwrap();
     let models = Models::Kit { library: case.models_path().unwrap() };
     let deck = deck::operating_point(case, configuration, corner, &models, &real.netlist.path, &real.pinout, pad, data_level, enable_level, "op.txt").unwrap();
-    let job = Job { name: format!("op/{}", name), folder: root().join("target/real/op").join(name), deck, outputs: vec!["op.txt".into()] };
+    let folder = root().join("target/real/op").join(&corner.name).join(name);
+    let job = Job { name: format!("op/{}/{}", corner.name, name), folder, deck, outputs: vec!["op.txt".into()] };
     let outcome = ngspice::run_all(&[job], 1, &real.options.cache).unwrap().remove(0).unwrap();
     let data = parse::read_wrdata(&outcome.folder.join("op.txt")).unwrap();
     into_buffer(data.column("i(vpad)").unwrap()[0])
@@ -238,9 +239,9 @@ fn driver_tables_match_single_operating_points() {
     eprintln!("real: one [Pulldown] and one [Pullup] entry against operating points at tt");
     let corner = real().case.corner("tt").unwrap().clone();
     let pad = 1.0;
-    let low = operating_point("low", pad, 0.0, 0.0);
-    let high = operating_point("high", pad, corner.vccd, 0.0);
-    let hiz = operating_point("hiz", pad, 0.0, corner.vccd);
+    let low = operating_point("tt", "low", pad, 0.0, 0.0);
+    let high = operating_point("tt", "high", pad, corner.vccd, 0.0);
+    let hiz = operating_point("tt", "hiz", pad, 0.0, corner.vccd);
     let model = &real().written.file.model;
     let pulldown = model.pulldown.as_ref().unwrap();
     let pullup = model.pullup.as_ref().unwrap();
@@ -250,6 +251,31 @@ fn driver_tables_match_single_operating_points() {
     eprintln!("  [Pullup] at Vcc - {} V: op {:.6e} A, table {:.6e} A", pad, high - hiz, table_high);
     assert!(((low - hiz) - table_low).abs() < 0.01 * table_low.abs());
     assert!(((high - hiz) - table_high).abs() < 0.01 * table_high.abs());
+}
+
+#[test]
+fn output_high_at_ss_matches_an_operating_point_within_twenty_microamperes() {
+    eprintln!("real: output high at ss, pad at 4.05 V: an operating point against [Pullup] plus the clamp tables");
+    let real = real();
+    let corner = real.case.corner("ss").unwrap().clone();
+    let pad = 4.05;
+    let run = &session("ss").run;
+    let index = run.sweeps.v.iter().position(|v| (v - pad).abs() < 1e-3).expect("4.05 V is a point of the ss sweep");
+    let op = operating_point("ss", "high", pad, corner.vccd, 0.0);
+
+    // Tables of the ss column at a point of its own sweep, so no reduction or interpolation enters
+    let tables = &run.tables;
+    let summed = tables.pullup.as_ref().unwrap().at(corner.vddio - pad) + tables.gnd_clamp.at(pad) + tables.power_clamp.at(corner.vddio - pad);
+    eprintln!("  sweep row {}: {:.6} V; op {:.6e} A, [Pullup] + clamps {:.6e} A, apart {:.2} uA", index, run.sweeps.v[index], op, summed, (op - summed).abs() * 1e6);
+    assert!((op - summed).abs() < 20e-6, "op {} A against tables {} A", op, summed);
+
+    // The written min column adds its reduction error, which the report gives
+    let model = &real.written.file.model;
+    let written = |table: &efferent_drive::ibis::IvTable, at: f64| table::interp(&table.v, &table.min, at);
+    let written_sum = written(model.pullup.as_ref().unwrap(), corner.vddio - pad)
+        + written(model.gnd_clamp.as_ref().unwrap(), pad)
+        + written(model.power_clamp.as_ref().unwrap(), corner.vddio - pad);
+    eprintln!("  written min column: {:.6e} A, apart {:.2} uA", written_sum, (op - written_sum).abs() * 1e6);
 }
 
 #[test]

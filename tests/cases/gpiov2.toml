@@ -91,10 +91,8 @@ vccd = 1.98
 vddio = 3.63
 column = "max"
 
-# I-V sweeps are quasi-static staircases; edges and thresholds are transients
+# Transient windows and step limits; the I-V sweeps are dc sweeps with a fixed point count
 [simulation]
-sweep_level_time = 1e-7
-sweep_ramp_time = 1e-8
 edge_max_step = 1e-9
 edge_window_steps = 300
 data_delay = 1e-9
