@@ -21,9 +21,9 @@ set wr_vecnames
 rusage all
 
 * Leave HSPICE mode for the dc sweeps, because in it ngspice solves every
-* point from scratch: gmin stepping at each point at ss and ff, and the
-* input buffer lands on either side of its hysteresis. Sourcing the init
-* file applies the mode; the models were read in HSPICE mode.
+* point from scratch, with gmin stepping at each point at ss and ff. The
+* models are already read in that mode. Sourcing the init file applies the
+* unset mode, and sourcing it again after the sweeps restores HSPICE mode.
 unset ngbehavior
 source {init}
 {sweeps}

@@ -6,7 +6,7 @@ Every figure below names the run that made it. Session and step times are wall t
 Characterisation session
 ------------------------
 
-Run: ``efferent-drive --build /tmp/measure run --sample tests/cases/gpiov2.toml`` on 20 December 2026, ngspice-45, empty cache, cache keys ``6ba16bb0`` (tt), ``b1bde829`` (ss) and ``32fb8b39`` (ff). The three sessions ran at once, beside the two ngspice runs of ``scripts/probe_dc_mode.py``, so five of the eight cores were busy. The last column is the ff deck of the same run rerun alone on an idle machine.
+Run: ``efferent-drive --build /tmp/measure run --sample tests/cases/gpiov2.toml`` on 20 December 2026, ngspice-45, empty cache, cache keys ``6ba16bb0`` (tt), ``b1bde829`` (ss) and ``32fb8b39`` (ff). The decks of that run differ from today's only in the wording of one comment. The three sessions ran at once, beside the two ngspice runs of ``scripts/probe_dc_mode.py``, so five of the eight cores were busy. The last column is the ff deck of the same run rerun alone on an idle machine.
 
 .. list-table::
    :header-rows: 1
@@ -62,9 +62,9 @@ Run: ``efferent-drive --build /tmp/measure run --sample tests/cases/gpiov2.toml`
      - 250
      - 211
 
-A push-pull session took at most 2.6 minutes of one core at tt and 2.9 at ss in the loaded run, and 3.5 at ff alone, within the budget of 4 core-minutes. Run beside four other ngspice processes, the ff session took 4.2 minutes of wall time. The ``dc`` sweeps are a sixth of a session at tt and a third at ff, where each sweep needs gmin stepping at its first points and once near 2Vcc. Raising ``itl2`` to 200, or ``itl1`` to 400 with it, made the first ff sweep slower (39 and 50 s, against 32 s with the defaults in an earlier run of the same deck), so the iteration limits stay at ngspice's defaults.
+A push-pull session took at most 2.6 minutes of one core at tt and 2.9 at ss in the loaded run, and 3.5 at ff alone, within the budget of 4 core-minutes. Run beside four other ngspice processes, the ff session took 4.2 minutes of wall time. The ``dc`` sweeps are a sixth of a session at tt and a third at ff, where each sweep needs gmin stepping at its first three points. Raising ``itl2`` to 200, or ``itl1`` to 400 with it, made the first ff sweep slower in trial decks of 20 December 2026 (the ff session header with its three sweeps alone: 39 and 50 s, against 32 s with the defaults), so the iteration limits stay at ngspice's defaults.
 
-The staircases that these sweeps replace took 48 to 71 s each (run of 19 December 2026, cache keys ``0e38de3e``, ``2349adbc``, ``f46f2114``), and whole sessions 283 s (tt), 304 s (ss) and 324 s (ff). In HSPICE mode a ``dc`` sweep took 87 to 94 s at tt, 209 to 327 s at ss and 692 s at ff (design review, WR-1).
+The staircases that these sweeps replace took 48 to 71 s each (run of 19 December 2026, cache keys ``0e38de3e``, ``2349adbc``, ``f46f2114``), and whole sessions 283 s (tt), 304 s (ss) and 324 s (ff). In HSPICE mode a ``dc`` sweep took 71 to 84 s at tt, 252 to 335 s at ss and 511 to 744 s at ff (``scripts/probe_dc_mode.py``, runs of 20 December 2026, design review WR-1).
 
 Sign-off bench
 --------------

@@ -90,13 +90,13 @@ Each row is a failing case found in the plan or in the work, with what was done 
    * - RV-1
      - The staircases that replaced ``dc`` sweeps (WR-1) cost 48 to 71 s each, three to eight times a ``dc`` sweep, and were reported to miss the static current by 0.33 mA at ss, output high, 4.05 V (34.92 mA against 34.59 mA).
      - serious
-     - The I-V sweeps are ``dc`` sweeps again, run with HSPICE mode left for their duration (WR-1). Rerun of 20 December 2026: the 0.33 mA is not a staircase error. The 34.59 mA ``dc`` figure comes from a deck run without the project's ``.spiceinit``, so the kit's models were read out of HSPICE mode (ngspice then warns that it ignores ``tref`` on the kit's generic resistors; the other differences were not traced), and such a deck gives 34.588 mA. With the models read as the project reads them, ``dc`` gives 34.940 mA in either mode and the staircase 34.921 mA. Over all three sweeps and corners the staircase stayed within 244 uA of ``dc`` (tt, output high, 4.6 V, of 307 mA), at most 1.6 times 0.1% of the current with a 0.1 mA floor.
+     - The I-V sweeps are ``dc`` sweeps again, run with HSPICE mode left for their duration (WR-1). Rerun of 20 December 2026: the 0.33 mA is not a staircase error. The 34.59 mA ``dc`` figure comes from a deck run without the project's ``.spiceinit``, so the kit's models were read out of HSPICE mode (ngspice then warns that it ignores ``tref`` on the kit's generic resistors; the other differences were not traced), and such a deck gives 34.588 mA, the largest difference over that sweep (``scripts/probe_dc_mode.py build/runs/strong_fast/ss``). With the models read as the project reads them, ``dc`` gives 34.940 mA in either mode and the staircase 34.921 mA. Over all three sweeps and corners the staircases of the main job at commit 2dd4300 stayed within 244 uA of these ``dc`` sweeps (tt, output high, 4.6 V, of 307 mA), at most 1.6 times 0.1% of the current with a 0.1 mA floor. ``dc`` sweeps in and out of HSPICE mode differ by as much (up to 0.08% of the current at tt), within ngspice's default ``reltol`` of 0.1%.
      - ``output_high_at_ss_matches_an_operating_point_within_twenty_microamperes`` (0.06 uA apart; note that the staircase's 19 uA at this point would also pass 20 uA); ``driver_tables_match_single_operating_points`` at tt; the step times in ``doc/budgets.rst``; ``scripts/probe_dc_mode.py``.
    * - WR-1
-     - A ``dc`` sweep of the pad at ss or ff needs dynamic gmin stepping at every point. The cause is ngspice's HSPICE compatibility mode, which the kit's models need: in it the ``dc`` loop solves every point as a new operating point from junction initialisation, where out of it each point starts from the one before. Rerun with the present session header on 20 December 2026, one session per core: in HSPICE mode the output-low, output-high and disabled sweeps took 94, 93 and 87 s at tt (gmin stepping at 6 points in all), 327, 227 and 209 s at ss (at about every point), and the output-low sweep at ff 692 s before the run was stopped. Out of it they took 6, 7 and 8 s at tt, 11, 9 and 8 s at ss, and 32, 22 and 23 s at ff, with no gmin stepping at tt, at the first point of each sweep at ss, and at ff at the first two points and once near 2Vcc of each sweep.
+     - A ``dc`` sweep of the pad at ss or ff needs dynamic gmin stepping at every point. The cause is ngspice's HSPICE compatibility mode, which the kit's models need: in it the ``dc`` loop solves every point as a new operating point from junction initialisation, where out of it each point starts from the one before. Rerun with the present session header by ``scripts/probe_dc_mode.py`` on 20 December 2026, one ngspice run per core: in HSPICE mode the output-low, output-high and disabled sweeps took 80, 84 and 71 s at tt (gmin stepping at 6 points in all), 335, 252 and 252 s at ss (300 times, at every point) and 744, 511 and 605 s at ff (300 times). Out of it they took 7, 6 and 6 s at tt with no gmin stepping, 14, 14 and 13 s at ss with gmin stepping once a sweep, and 38, 26 and 28 s at ff with gmin stepping at the first three points of each sweep.
      - serious
-     - The models and netlist are read in HSPICE mode. The deck then unsets ``ngbehavior`` and sources ``.spiceinit``, which applies the mode anew (ngspice sets it whenever it reads a file), runs the ``dc`` sweeps, and sources ``.spiceinit`` again to restore HSPICE mode for the transient and AC analyses. A check deck with a behavioural source ``v(a)^2.4`` at -2 V read 4.0, 5.278 and 4.0 across the three steps, so the switch and the restore take effect. The pad netlist holds no behavioural source, whose value would change with the mode.
-     - ``scripts/probe_dc_mode.py`` on a session folder (both modes, with step times and gmin-stepping counts); ``deck::tests::sweep_session_runs_only_its_sweeps`` (sweeps between the switch and the restore, transients after it); ``output_high_at_ss_matches_an_operating_point_within_twenty_microamperes`` (an operating point in HSPICE mode against the sweep).
+     - The models and netlist are read in HSPICE mode. The deck then unsets ``ngbehavior`` and sources ``.spiceinit``, which applies the mode anew (ngspice sets it whenever it reads a file), runs the ``dc`` sweeps, and sources ``.spiceinit`` again to restore HSPICE mode for the transient and AC analyses. A behavioural source ``v(a)^2.4`` at -2 V reads 4.0 before the switch, 5.278 during it and 4.0 after the restore, so both take effect. The pad netlist holds no behavioural source, whose value would change with the mode.
+     - ``scripts/probe_dc_mode.py`` on a session folder (both modes, with step times and gmin-stepping counts); ``deck::tests::mode_switch_takes_effect_and_is_undone`` (the behavioural source, with the template's own switch lines); ``deck::tests::sweep_session_runs_only_its_sweeps`` (sweeps between the switch and the restore, transients after it); ``output_high_at_ss_matches_an_operating_point_within_twenty_microamperes`` (an operating point in HSPICE mode against the sweep).
    * - WR-2
      - The staircase left the pad ramp source's DC value at -Vcc, so the C_comp AC run biased the pad at -Vcc/2 with the ground clamp conducting. At ff the capacitance came out negative.
      - serious
@@ -163,7 +163,12 @@ Each row is a failing case found in the plan or in the work, with what was done 
      - None yet: the model keeps C_comp at Vcc/2 as the plan defines it, and the playback that would show the miss is not built. The case stands in the playback's pending row.
      - Run: the real-output test's output-disabled operating-point deck at tt with ``ac lin 1 1e7 1e7`` added, pad at 0.5 V, 1.65 V and 3.0 V, 19 December 2026; the C_comp table of ``build/report/report.md``. The playback check is not built yet.
    * - WR-10
-     - Between the input buffer's thresholds its supply current depends on the pad's history. At tt, driver off, the VDDIO current is 1.96 mA at 1.9 V on a rising sweep and 0.07 mA on a falling one, and 0.77 against 0.21 mA at 1.4 V. The sweeps rise, so the rail-current table holds the rising branch, and a playback of a pad falling through this band would draw up to 1.9 mA too much from VDDIO, where the current bound of a weak class is near 0.2 mA.
+     - Between the input buffer's thresholds its supply current depends on the pad's history. At tt, driver off, the VDDIO current is 1.96 mA at 1.9 V on a rising sweep and 0.07 mA on a falling one, and 0.77 against 0.21 mA at 1.4 V. At ff it is 3.03 against 0.16 mA at 1.98 V. The input buffer stays enabled in every sweep, so the driven sweeps carry the same branch in their VDDIO current (only their pad current is used). The sweeps rise, so the rail-current table holds the rising branch, and a playback of a pad falling through this band would draw up to 2.9 mA too much from VDDIO, where the current bound of a weak class is near 0.2 mA.
      - serious
      - None yet, because the playback that would carry a second branch or the buffer's state is not built. The case stands in the playback's pending row.
-     - ``scripts/probe_dc_mode.py build/runs/strong_fast/tt`` (rising and falling disabled sweeps out of HSPICE mode), run of 20 December 2026. The playback check is not built yet.
+     - ``scripts/probe_dc_mode.py`` on ``build/runs/strong_fast/tt`` and ``ff`` (rising and falling disabled sweeps out of HSPICE mode), runs of 20 December 2026. The playback check is not built yet.
+   * - WR-11
+     - Nothing but the deck's order keeps the transient and AC analyses in HSPICE mode. With the restore removed from the tt session, every result of the edges, C_comp and threshold runs matched the project's own run exactly (fault hunt of this change, 20 December 2026), so no output check would fail if the restore were lost or an analysis moved before it, and a later netlist with behavioural sources or run-time expressions could then read differently.
+     - minor
+     - The deck test requires every ``dc`` sweep before the restore and every ``tran``, ``ac`` and ``op`` after it, and a behavioural-source test shows that the switch and the restore take effect.
+     - ``deck::tests::sweep_session_runs_only_its_sweeps``; ``deck::tests::mode_switch_takes_effect_and_is_undone``.

@@ -94,9 +94,9 @@ One session holds every analysis of one configuration at one corner.
    * - thresholds
      - driver off, pad ramped from 0 to Vcc and back in 2 us each way, IN crossing VCCD/2
 
-The kit's models are read in ngspice's HSPICE compatibility mode, and the deck leaves that mode for the ``dc`` sweeps only. In it ngspice solves every sweep point as a new operating point, which needs gmin stepping at every point at ss and ff and puts the input buffer on either side of its hysteresis (design review, RV-1). Out of it each point starts from the one before, as on a slowly rising pad. The ``dc`` stop is written half a step past 2Vcc, because ngspice drops the last point when rounding leaves the stop a hair beyond the final step. A sweep must hold exactly 100 rows with both ends within 1 mV of -Vcc and 2Vcc, because ngspice writes a well-formed but short file when a sweep aborts.
+The kit's models are read in ngspice's HSPICE compatibility mode, and the deck leaves that mode for the ``dc`` sweeps only. In it ngspice solves every sweep point as a new operating point, which needs gmin stepping at every point at ss and ff and settles the input buffer between its thresholds afresh at each point (design review, WR-1). Out of it each point starts from the one before, as on a slowly rising pad. The ``dc`` stop is written half a step past 2Vcc, because ngspice drops the last point when rounding leaves the stop a hair beyond the final step. A sweep must hold exactly 100 rows with both ends within 1 mV of -Vcc and 2Vcc, because ngspice writes a well-formed but short file when a sweep aborts.
 
-Between the input buffer's thresholds its supply current depends on the pad's history. The sweeps rise, so the rail current there is that of a rising pad, up to 1.9 mA more than on the falling branch at tt (design review, WR-10). The I-V tables follow from the sweeps: [Pulldown] and [Pullup] are the driven sweeps less the disabled sweep, [Pullup] and [POWER Clamp] are tabled against Vcc minus Vout, and the disabled current is split at Vcc/2 between [GND Clamp] and [POWER Clamp]. The rail current, the VDDIO current of the disabled sweep that is not pad current, is written into the model as a commented table, because IBIS has no keyword for it.
+Between the input buffer's thresholds its supply current depends on the pad's history. The sweeps rise, so the rail current there is that of a rising pad, up to 1.9 mA more than on the falling branch at tt and 2.9 mA at ff (design review, WR-10). The I-V tables follow from the sweeps: [Pulldown] and [Pullup] are the driven sweeps less the disabled sweep, [Pullup] and [POWER Clamp] are tabled against Vcc minus Vout, and the disabled current is split at Vcc/2 between [GND Clamp] and [POWER Clamp]. The rail current, the VDDIO current of the disabled sweep that is not pad current, is written into the model as a commented table, because IBIS has no keyword for it.
 
 An edge must settle within 0.5% of its swing about the DC level that the corner's I-V tables give for its fixture, or the configuration fails. The three corners share one axis in each table of the model. Rows are picked where linear interpolation errs most, up to 100, and the report gives the worst reduction error of every table. [Ramp] takes 20% to 80% of the settled swing of the waveforms into 50 ohm (rising to ground, falling to Vcc). Vinh is the highest rising threshold and Vinl the lowest falling threshold over the three corners. C_comp is split into C_comp_power_clamp and C_comp_gnd_clamp by the terminal that returns the AC current, and, as the IBIS Quality Specification asks in section 5.1.1, the written min and max columns of the C_comp family hold the lowest and highest values.
 

@@ -22,6 +22,14 @@ def level(header, source):
     return float(found.group(1))
 
 
+def output_high(vcc, vccd, currents):
+    step = 3 * vcc / 99
+    lines = ["set num_threads=1", "set wr_singlescale", "set wr_vecnames", "rusage all"]
+    lines += [f"alter vout dc = {vccd}", f"alter @vout[pulse] = [ {vccd} {vccd} 0 1n 1n 1 2 ]"]
+    lines += [f"dc vpad {-vcc:.10e} {2 * vcc + step / 2:.10e} {step:.10e}", f"wrdata sweep_high.txt v(pad) {currents}", "rusage all"]
+    return ".control\n" + "\n".join(lines) + "\n.endc\n.end\n"
+
+
 def control(vcc, vccd, currents, leave_hspice):
     step = 3 * vcc / 99
     rising = f"dc vpad {-vcc:.10e} {2 * vcc + step / 2:.10e} {step:.10e}"
@@ -41,8 +49,10 @@ def control(vcc, vccd, currents, leave_hspice):
 
 def run(folder):
     print(f"probe: ngspice in {folder}", flush=True)
+    # Without the init file the kit's models are read out of HSPICE mode
+    command = ["ngspice", "-b", "deck.sp"] if (folder / ".spiceinit").exists() else ["ngspice", "-n", "-b", "deck.sp"]
     with open(folder / "ngspice.log", "w") as log:
-        subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT, check=True)
+        subprocess.run(command, cwd=folder, stdout=log, stderr=subprocess.STDOUT, check=True)
     text = (folder / "ngspice.log").read_text(errors="replace").replace("\r", "\n")
     marks = [float(value) for value in re.findall(r"Total elapsed time \(seconds\) = *([0-9.]+)", text)]
     return [after - before for before, after in zip(marks, marks[1:])], text.count("Dynamic gmin stepping completed")
@@ -82,8 +92,13 @@ def main():
         (folder / "deck.sp").write_text(header + control(vcc, vccd, currents.group(1), leave))
         folders.append(folder)
 
-    # Run both at once, one core each
-    with ThreadPoolExecutor(max_workers=2) as pool:
+    folder = out / "models_read_out_of_hspice_mode"
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "deck.sp").write_text(header + output_high(vcc, vccd, currents.group(1)))
+    folders.append(folder)
+
+    # Run the three at once, one core each
+    with ThreadPoolExecutor(max_workers=3) as pool:
         results = list(pool.map(run, folders))
     for folder, (times, gmin) in zip(folders, results):
         print(f"probe: {folder.name}: sweep times {', '.join(f'{value:.1f} s' for value in times)}; gmin stepping {gmin} times")
@@ -98,6 +113,17 @@ def main():
         print(f"probe: {file}: pad current apart by up to {worst_pad * 1e6:.2f} uA; VDDIO current apart by up to "
               f"{abs(vddio(names, worst_vddio[0]) - vddio(names, worst_vddio[1])) * 1e3:.3f} mA at {worst_vddio[0][0]:.3f} V "
               f"(HSPICE mode {vddio(names, worst_vddio[0]) * 1e3:.4f} mA, own mode {vddio(names, worst_vddio[1]) * 1e3:.4f} mA)")
+    names, own = table(folders[1] / "sweep_high.txt")
+    _, outside = table(folders[2] / "sweep_high.txt")
+    pad = names.index("i(vpad)")
+    worst = max(zip(own, outside), key=lambda pair: abs(pair[0][pad] - pair[1][pad]))
+    print(f"probe: output high with the models read out of HSPICE mode: pad current apart by up to "
+          f"{abs(worst[0][pad] - worst[1][pad]) * 1e3:.3f} mA at {worst[0][0]:.3f} V "
+          f"({-worst[0][pad] * 1e3:.4f} mA read in HSPICE mode, {-worst[1][pad] * 1e3:.4f} mA out of it)")
+    for up, down in zip(own, outside):
+        if abs(up[0] - 4.05) < 1e-6:
+            print(f"  at 4.05 V: {-up[pad] * 1e3:.4f} mA read in HSPICE mode, {-down[pad] * 1e3:.4f} mA out of it")
+
     names, rising = table(folders[1] / "sweep_hiz.txt")
     _, falling = table(folders[1] / "sweep_hiz_falling.txt")
     falling.reverse()

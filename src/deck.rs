@@ -683,6 +683,41 @@ mod tests {
     }
 
     #[test]
+    fn mode_switch_takes_effect_and_is_undone() {
+        eprintln!("deck: ngspice leaves HSPICE mode at the session's switch and returns to it after the sweeps");
+        let folder = std::env::temp_dir().join(format!("efferent-mode-{}", std::process::id()));
+        std::fs::create_dir_all(&folder).unwrap();
+        std::fs::write(folder.join(crate::ngspice::INIT), crate::ngspice::SPICEINIT).unwrap();
+
+        // Take the switch lines from the session template, between the rusage and the sweeps
+        let control = SESSION.split(".control\n").nth(1).unwrap();
+        let switch: Vec<&str> = control
+            .lines()
+            .skip_while(|line| !line.starts_with("unset ngbehavior"))
+            .take_while(|line| !line.contains("{sweeps}"))
+            .collect();
+        let restore = control.lines().find(|line| line.starts_with("source ")).unwrap();
+        assert_eq!(switch.len(), 2, "{:?}", switch);
+
+        // A negative base to a fractional power reads pow(x, round(y)) in HSPICE mode and pow(|x|, y) out of it
+        let deck = format!(
+            "* mode switch\nv1 a 0 dc -2\nb1 c 0 v=v(a)^2.4\nr1 c 0 1k\n.control\nop\nprint v(c)\n{}\nop\nprint v(c)\n{}\nop\nprint v(c)\n.endc\n.end\n",
+            switch.join("\n"),
+            restore
+        )
+        .replace("{init}", crate::ngspice::INIT);
+        std::fs::write(folder.join("deck.sp"), deck).unwrap();
+        let output = std::process::Command::new("ngspice").args(["-b", "deck.sp"]).current_dir(&folder).output().expect("ngspice must be on PATH for this test");
+        let text = String::from_utf8_lossy(&output.stdout);
+        let values: Vec<f64> = text.lines().filter_map(|line| line.trim().strip_prefix("v(c) = ")).map(|value| value.trim().parse().unwrap()).collect();
+        eprintln!("  v(c) before, during and after the switch: {:?}", values);
+        assert_eq!(values.len(), 3, "{}", text);
+        assert!((values[0] - 4.0).abs() < 1e-9);
+        assert!((values[1] - 2f64.powf(2.4)).abs() < 1e-5);
+        assert!((values[2] - 4.0).abs() < 1e-9);
+    }
+
+    #[test]
     fn sweeps_follow_the_class() {
         eprintln!("sweeps: push-pull has three, open-drain no output-high, input-only the disabled sweep alone");
         let case = case();
@@ -711,12 +746,15 @@ mod tests {
         assert_eq!(sources.len(), 2);
         assert!(off < sources[0] && sources[0] < sweep && sweep < sources[1]);
 
-        eprintln!("deck: the full session puts every dc sweep before the mode is restored");
+        eprintln!("deck: the full session puts every dc sweep before the mode is restored, and every other analysis after it");
         let deck = session(&case, case.configuration("strong_fast").unwrap(), corner, &models, Path::new("/nowhere/pad.sp"), &pinout).unwrap();
         let restore = deck.text.rfind("source .spiceinit").unwrap();
         assert_eq!(deck.text.matches("\ndc vpad ").count(), 3);
         assert!(deck.text.rfind("\ndc vpad ").unwrap() < restore);
-        assert!(deck.text.find("\ntran ").unwrap() > restore);
+        for analysis in ["\ntran ", "\nac ", "\nop\n"] {
+            let first = deck.text.find(analysis).unwrap_or_else(|| panic!("the session has no {:?}", analysis));
+            assert!(first > restore, "{:?} runs before HSPICE mode is restored", analysis);
+        }
 
         eprintln!("deck: input-only has no output-low sweep");
         assert!(sweep_session(&case, case.configuration("input_only").unwrap(), corner, &models, Path::new("/n.sp"), &pinout, &[Sweep::Low]).is_err());
