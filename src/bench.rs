@@ -117,12 +117,11 @@ pub fn run(case_path: &Path, options: &Options) -> Result<()> {
         .context("corner has no column")?;
     let mut endpoint: f64 = 0.0;
     let mut split: f64 = 0.0;
-    for configuration in &case.ci_sample {
+    for (configuration, fresh_sweeps) in case.ci_sample.iter().zip(&fresh) {
         let runs: Vec<_> = main.iter().filter(|session| &session.configuration == configuration).map(|session| session.run.clone()).collect();
         let ordered = characterise::columns(&case, configuration, &runs)?;
         let (file, figures) = characterise::model(&case, case.configuration(configuration)?, ordered, &package.columns(), Vec::new())?;
         let this = figures.endpoint_pct.iter().map(|(_, values)| values[column]).fold(0.0, f64::max);
-        let fresh_sweeps = &fresh[case.ci_sample.iter().position(|name| name == configuration).context("no fresh run")?];
         let gnd = file.model.gnd_clamp.as_ref().context("no [GND Clamp]")?;
         let power = file.model.power_clamp.as_ref().context("no [POWER Clamp]")?;
         let pick = |table: &ibis::IvTable| match column {

@@ -652,6 +652,48 @@ pub fn columns<'a>(case: &Case, configuration: &str, runs: &'a [CornerRun]) -> R
 mod tests {
     use super::*;
 
+    /// A high-impedance sweep file of `rows` rows from -Vcc to `last`, with or without the pad current.
+    fn sweep_folder(name: &str, rows: usize, last: f64, with_current: bool) -> (PathBuf, SweepPlan) {
+        let folder = std::env::temp_dir().join(format!("efferent-read-sweeps-{}-{}", name, std::process::id()));
+        std::fs::create_dir_all(&folder).unwrap();
+        let vcc = 3.3;
+        let axis = deck::SweepAxis::new(vcc);
+        let mut text = String::from(if with_current { "v-sweep v(pad) i(vpad)\n" } else { "v-sweep v(pad)\n" });
+        for index in 0..rows {
+            let v = if index + 1 == rows { last } else { axis.first + index as f64 * axis.step };
+            let current = if with_current { format!(" {:e}", -1e-3 * v) } else { String::new() };
+            text.push_str(&format!("{:e} {:e}{}\n", v, v, current));
+        }
+        std::fs::write(folder.join(Sweep::HighImpedance.file()), text).unwrap();
+        let plan = SweepPlan { vcc, axis, sweeps: vec![Sweep::HighImpedance] };
+        (folder, plan)
+    }
+
+    #[test]
+    fn sweeps_are_read_whole_or_refused() {
+        let pinout = Pinout { ports: Vec::new() };
+
+        eprintln!("read sweeps: 100 rows ending at 2Vcc give the pad current into the buffer");
+        let (folder, plan) = sweep_folder("whole", 100, 6.6, true);
+        let run = read_sweeps(&plan, &pinout, &folder).unwrap();
+        assert_eq!(run.sweeps.v.len(), 100);
+        assert!((run.sweeps.hiz[99] - 6.6e-3).abs() < 1e-12);
+
+        eprintln!("read sweeps: 99 rows, an end 2 mV short, a missing current column and a missing file fail");
+        let (folder, plan) = sweep_folder("short", 99, 6.6, true);
+        assert!(format!("{:#}", read_sweeps(&plan, &pinout, &folder).unwrap_err()).contains("exactly 100"));
+        let (folder, plan) = sweep_folder("end", 100, 6.598, true);
+        assert!(format!("{:#}", read_sweeps(&plan, &pinout, &folder).unwrap_err()).contains("ends at"));
+        let (folder, plan) = sweep_folder("column", 100, 6.6, false);
+        assert!(format!("{:#}", read_sweeps(&plan, &pinout, &folder).unwrap_err()).contains("i(vpad)"));
+        std::fs::remove_file(folder.join(Sweep::HighImpedance.file())).unwrap();
+        assert!(format!("{:#}", read_sweeps(&plan, &pinout, &folder).unwrap_err()).contains("sweep_hiz.txt"));
+
+        eprintln!("read sweeps: a plan without the high-impedance sweep fails");
+        let empty = SweepPlan { sweeps: Vec::new(), ..plan };
+        assert!(format!("{:#}", read_sweeps(&empty, &pinout, &folder).unwrap_err()).contains("high-impedance"));
+    }
+
     fn figures(endpoint: [f64; 3], split: [f64; 3]) -> Figures {
         Figures {
             clamp_split_pct: split,

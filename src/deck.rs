@@ -221,13 +221,12 @@ impl SweepAxis {
     }
 }
 
-/// The sweeps of one session, with the currents each writes.
+/// The sweeps of one session.
 #[derive(Debug, Clone)]
 pub struct SweepPlan {
     pub vcc: f64,
     pub axis: SweepAxis,
     pub sweeps: Vec<Sweep>,
-    pub currents: Vec<String>,
 }
 
 /// Timing of one fixture run that holds a rising and then a falling edge.
@@ -282,7 +281,6 @@ pub struct Plan {
     pub ccomp_frequency: f64,
     pub thresholds_file: String,
     pub threshold_ramp: f64,
-    pub currents: Vec<String>,
 }
 
 impl SweepPlan {
@@ -433,7 +431,7 @@ fn sweep_steps(configuration: &Configuration, corner: &Corner, pinout: &Pinout, 
         values.extend(axis.fields());
         steps.push(fill(SWEEP, &values)?);
     }
-    Ok((steps, SweepPlan { vcc: corner.vddio, axis, sweeps: which.to_vec(), currents }))
+    Ok((steps, SweepPlan { vcc: corner.vddio, axis, sweeps: which.to_vec() }))
 }
 
 /// Session text around the sweeps and the other analyses.
@@ -497,8 +495,7 @@ pub fn session(
     // Transient and AC analyses
     let data = pinout.source_of(Role::Data)?;
     let enable = pinout.source_of(Role::OutputEnable)?;
-    let currents = pinout.current_vectors();
-    let current_list = currents.join(" ");
+    let current_list = pinout.current_vectors().join(" ");
     let enable_driver = if configuration.drives() { 0.0 } else { vccd };
     let mut analyses = Vec::new();
 
@@ -592,7 +589,6 @@ pub fn session(
             ccomp_frequency: simulation.ccomp_frequency,
             thresholds_file,
             threshold_ramp: ramp,
-            currents,
         },
     })
 }
