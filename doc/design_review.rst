@@ -15,8 +15,8 @@ Each row is a failing case found in the plan or in the work, with what was done 
    * - DR-1
      - A CI sample at tt only leaves no min or max column, so the proof at ss either cannot run, plays typ data against the ss pad, or is silently dropped.
      - serious
-     - CI characterises whole configurations at all three corners. The main job refuses to write a model that lacks a corner, and the bench names every configuration of the case file that the run did not characterise. The sample holds strong_fast only until the other classes are built.
-     - ``tests/real_output.rs`` ``a_missing_corner_is_refused_by_name``; the bench's printed list; the four-class sample is not built yet (configurations).
+     - CI characterises whole configurations at all three corners, one of every class (strong_fast, weak_pullup, open_drain_low, input_only), as the case file names them. The main job refuses to write a model that lacks a corner, and writes the list of models it wrote (``build/ibis/run.toml``). The bench builds every listed model, prints its figures, and names every configuration of the case file that the run did not write.
+     - ``tests/real_output.rs`` ``a_missing_corner_is_refused_by_name``; the CI sample in ``tests/cases/gpiov2.toml``; the bench's printed list in every ``signoff run``.
    * - DR-2
      - The CI budget counted characterisation only, and five planted faults without caching would take CI past 60 minutes on two cores.
      - serious
@@ -30,18 +30,18 @@ Each row is a failing case found in the plan or in the work, with what was done 
    * - DR-4
      - open_drain_low has no pullup, so the 50 ohm to ground fixture has no swing and Ku and Kd are singular.
      - serious
-     - Not built yet. The open-drain configuration will use the Vcc fixture only and solve Kd alone.
-     - Not built yet (configuration open_drain_low).
+     - The open-drain model has [Pulldown] and both clamps and no [Pullup]. Its waveforms use the Vcc fixture only, and [Ramp] comes from that waveform. The released pad's DC level is where the clamp tables meet the fixture's load line, and the swing and settle rules are measured on that fixture. Solving Kd alone belongs to the playback, which is not built yet.
+     - ``open_drain_model_has_no_pullup_and_no_ground_waveform``; ``open_drain_released_edge_rises_to_vcc``; ``open_drain_pulldown_matches_an_operating_point``. The playback is not built yet.
    * - DR-5
      - weak_pullup on the line load has an 82 ns time constant at ss, so its crossing lies outside a 40 ns window.
      - serious
-     - Not built yet. Windows are counted in steps per class.
-     - Not built yet (configuration weak_pullup, proof).
+     - Edge windows are counted in steps, and a configuration may set its own count and largest step. weak_pullup runs 200 steps of 2 ns, and its slowest fixture edge settles after 191 ns at ss. The proof's windows per class are not built yet.
+     - The settle rule on every edge of every session; the settle times in the report; ``scripts/probe_edge_step.py`` (1 ns against 2 ns steps). The weak_pullup proof is not built yet.
    * - DR-6
      - The input buffer and pre-driver draw VDDIO current that no IBIS table holds, and VSSIO was never compared.
      - serious
-     - The terminals are the board rails, the rail current is written as a commented table, and every pin's current is recorded.
-     - ``current_balance_closes_over_every_pin`` on real output. The strict-IBIS comparison and the proofs at ff are not built yet.
+     - The terminals are the board rails, the rail current is written as a commented table in every model (input_only's included), and every pin's current is recorded.
+     - ``current_balance_closes_over_every_pin``, and the balance of every session of the CI sample in ``every_configuration_keeps_its_limits``. The strict-IBIS comparison and the proofs at ff are not built yet.
    * - DR-7
      - A planted fault with unchanged inputs would reuse clean tables and models and pass.
      - serious
@@ -103,31 +103,6 @@ Each row is a failing case found in the plan or in the work, with what was done 
      - Every analysis sets the DC value of each source to its transient start, the log check fails on ngspice's note that a DC value differs from the transient start, the C_comp run checks its bias point, and each edge must start at its DC level.
      - ``parse::tests::log_failing_lines``; the bias and start checks in ``characterise::analyse`` on every run.
    * - WR-3
-     - ``linearize`` builds its own time axis, so a staircase that ngspice stops in its last level still gives 100 well-formed rows ending at 2Vcc, and the row, end and stop-time checks all pass on currents read 150 ns early.
-     - serious
-     - Each staircase also writes its last raw time point before ``linearize``, which must equal the end of the last level, and every row's pad voltage must lie within 1 mV of its level.
-     - ``characterise::tests::staircase_cut_in_its_last_level_fails`` (a real ngspice staircase stopped 50 ns into its last level); ``row_off_its_level_fails``.
-   * - WR-4
-     - The rule "stop half a step past 2Vcc" gives a 101-row staircase, because ``linearize`` rounds its length.
-     - minor
-     - The half step belongs to ``dc`` sweeps only. The staircase's stop is the end of its last level, exactly.
-     - ``characterise::tests::whole_staircase_passes``.
-   * - WR-5
-     - Three staircases of 200 ns levels cost about 4 core-minutes, so a push-pull session breaks its 6 core-minute budget.
-     - minor
-     - Levels are held 100 ns, and staircases use gear integration. The session times are measured and written into ``doc/budgets.rst``, with any budget still broken named there.
-     - ``doc/budgets.rst``.
-   * - WR-6
-     - With trapezoidal integration the high-impedance staircase keeps up to 1.7 uA of ringing current between 0 and Vcc, changing sign from level to level, where the true current is below 1 nA, so the clamp tables are not monotonic.
-     - minor
-     - Staircases use gear integration (70 nA worst on the same sweep in the review's run).
-     - ``clamp_tables_reproduce_the_high_impedance_sweep``; the leakage figures in the report.
-   * - WR-7
-     - The lowered-VDDIO sweeps of gate modulation, if run as ``dc`` sweeps, pay the gmin-stepping penalty at ss and ff (5.6 s a point at ss, up to 10 s at ff) and do not span -Vcc to 2Vcc.
-     - minor
-     - Not built yet. The rule is in the pending row of gate modulation: those sweeps are staircases with their own range and row rule.
-     - Not built yet (gate modulation).
-   * - WR-3
      - ``linearize`` builds its own time axis, so a staircase that ngspice stops in its last level still gives 100 well-formed rows ending at 2Vcc.
      - serious
      - Closed with the staircase. A ``dc`` sweep writes one row per solved point, so a sweep that stops early is short and fails the row count and end checks.
@@ -172,3 +147,23 @@ Each row is a failing case found in the plan or in the work, with what was done 
      - minor
      - The deck test requires every ``dc`` sweep before the restore and every ``tran``, ``ac`` and ``op`` after it, and a behavioural-source test shows that the switch and the restore take effect.
      - ``deck::tests::sweep_session_runs_only_its_sweeps``; ``deck::tests::mode_switch_takes_effect_and_is_undone``.
+   * - WR-12
+     - With no [Pullup], the endpoint check took the typ column's fixture voltage as the released level of every column, so open_drain_low's rising waveform was reported 16.9% (ss) and 10.7% (ff) of its swing from its DC level, and the model was refused.
+     - serious
+     - The released level of every column is where that column's clamp tables meet its own fixture's load line, in the session's analysis and in the endpoint check.
+     - ``open_drain_released_edge_rises_to_vcc`` (within 1 mV of Vcc at every corner); ``every_configuration_keeps_its_limits``.
+   * - WR-13
+     - strong_slow's falling edge into 50 ohm to Vcc at ss had not settled after 300 ns (1.037 V against 1.019 V, band 9.8 mV), so the configuration failed.
+     - minor
+     - A configuration may set its own edge window. strong_slow runs 250 steps of 2 ns, and the edge settles after 335 ns. Against 1 ns steps the 2 ns edges of strong_slow and weak_pullup differ by at most 0.53% of their swing.
+     - The main job of 20 December 2026 (``build/report/report.md``, settle times); ``scripts/probe_edge_step.py`` on the 1 ns and 2 ns session folders.
+   * - WR-14
+     - A window of 250 steps of 2 ns puts the stop at 1.0010000000000002 us in floating point, past ngspice's last time point of 1.001 us, so the falling edge was refused as not covered although the transient had reached its stop.
+     - minor
+     - An edge segment accepts a run that ends within a part in 10^9 of its stop. The transient's own stop check is unchanged.
+     - ``characterise::tests::segment_covers_its_window_within_rounding``.
+   * - WR-15
+     - weak_pullup's waveforms into 50 ohm to ground swing only 27 mV at ss, 34 mV at tt and 42 mV at ff, so a Ku solved from that fixture rests on a small swing and small pull-up currents.
+     - minor
+     - None yet, because the playback that solves Ku is not built. The case stands in the playback's pending row.
+     - The settle table of ``build/report/report.md``. The playback check is not built yet.

@@ -65,6 +65,81 @@ Inputs
 
 A corner below -40 C or above 125 C lies outside the device models and is flagged in the run log, the report and the model's [Notes]. The limits are inclusive.
 
+Configurations
+--------------
+
+A configuration is a setting of the cell's drive-mode, slew and output-enable pins. Its class decides which analyses it gets and which keywords its model holds.
+
+.. list-table::
+   :header-rows: 1
+
+   * - name
+     - DM[2:0]
+     - SLOW
+     - OE_N
+     - Model_type
+     - class
+     - in the CI sample
+   * - strong_fast
+     - 110
+     - 0
+     - 0
+     - I/O
+     - push-pull
+     - yes
+   * - strong_slow
+     - 110
+     - 1
+     - 0
+     - I/O
+     - push-pull
+     - no
+   * - weak_pullup
+     - 010
+     - 0
+     - 0
+     - I/O
+     - weak pull-up
+     - yes
+   * - open_drain_low
+     - 100
+     - 0
+     - 0
+     - I/O_open_drain
+     - open-drain
+     - yes
+   * - input_only
+     - 001
+     - 0
+     - 1
+     - Input
+     - input-only
+     - yes
+
+``characterise`` in the case file lists the configurations of the main job, and ``ci_sample`` the ones that CI runs, one of every class. The case file is refused when a class and its Model_type or OE_N disagree.
+
+.. list-table:: Analyses and keywords by class
+   :header-rows: 1
+
+   * - class
+     - I-V sweeps
+     - waveforms
+     - model
+   * - push-pull, weak pull-up
+     - output low, output high, disabled
+     - 50 ohm to ground and to Vcc
+     - [Pulldown], [Pullup], both clamps, [Ramp], two waveforms per edge
+   * - open-drain
+     - output low, disabled
+     - 50 ohm to Vcc
+     - [Pulldown], both clamps, [Ramp] from the Vcc fixture, one waveform per edge
+   * - input-only
+     - disabled
+     - none
+     - both clamps, C_comp, Vinl and Vinh
+
+Every model also holds C_comp with the driver off, its two terminal shares and the rail current. The released open-drain pad settles where the clamp tables meet the load line of the fixture, within 1 mV of Vcc at every corner.
+
 Terminals and sign
 ------------------
 
@@ -87,25 +162,54 @@ One session holds every analysis of one configuration at one corner.
      - method
    * - I-V sweeps (output low, output high, output disabled)
      - a ``dc`` sweep of the pad source from -Vcc to 2Vcc in 99 equal steps (100 points)
+   * - pin check
+     - two operating points: data high into 50 ohm to ground, data low into 50 ohm to Vcc
    * - V-t waveforms
-     - 50 ohm to ground and 50 ohm to Vcc, a rising and then a falling data edge per fixture, each edge in a window of 300 steps of 1 ns
+     - a rising and then a falling data edge per fixture, each edge in a window counted in steps of the largest time step (300 steps of 1 ns, or the configuration's own count and step)
    * - C_comp
      - driver off, pad at Vcc/2, AC current of the pad and of every terminal at 10 MHz
    * - thresholds
      - driver off, pad ramped from 0 to Vcc and back in 2 us each way, IN crossing VCCD/2
 
+Before any table of a session is trusted, its pin check must show the drive that the class calls for. The driver current of a side is the pad current at its operating point less the disabled current at the same pad voltage. A side below 1 uA is off, a side with at most 500 ohm from its rail to the pad is strong, and any other side is weak.
+
+.. list-table::
+   :header-rows: 1
+
+   * - class
+     - pull-up (data high into 50 ohm to ground)
+     - pull-down (data low into 50 ohm to Vcc)
+   * - push-pull
+     - strong
+     - strong
+   * - weak pull-up
+     - weak
+     - strong
+   * - open-drain
+     - off
+     - strong
+   * - input-only
+     - off
+     - off
+
+The report gives both figures of every session, and the pull-up's resistance from its [Pullup] table (Vcc over the current with the pad at 0 V). The weak pull-up measured 4.79 kohm at tt, 5.46 kohm at ss and 4.32 kohm at ff in the main job of 20 December 2026, and the pin check agreed within 0.01%.
+
+The edge window of a configuration must hold its slowest edge. strong_slow's pulldown settles 335 ns after the edge into 50 ohm to Vcc at ss, so its edges run 250 steps of 2 ns. weak_pullup's edges run 200 steps of 2 ns (400 ns), and its slowest edge, the falling one into 50 ohm to Vcc at ss, settles after 191 ns. ngspice sets the step from its truncation-error control while the pad moves fast, and the largest step only bounds it on the tail. Against the same sessions run with 1 ns steps, these edges differ by at most 0.53% of their swing (strong_slow at ff, rising into 50 ohm to ground) and settle within 0.1 ns of the same time (``scripts/probe_edge_step.py``, runs of 20 December 2026).
+
 The kit's models are read in ngspice's HSPICE compatibility mode, and the deck leaves that mode for the ``dc`` sweeps only. In it ngspice solves every sweep point as a new operating point, which needs gmin stepping at every point at ss and ff and settles the input buffer between its thresholds afresh at each point (design review, WR-1). Out of it each point starts from the one before, as on a slowly rising pad. The ``dc`` stop is written half a step past 2Vcc, because ngspice drops the last point when rounding leaves the stop a hair beyond the final step. A sweep must hold exactly 100 rows with both ends within 1 mV of -Vcc and 2Vcc, because ngspice writes a well-formed but short file when a sweep aborts.
 
 Between the input buffer's thresholds its supply current depends on the pad's history. The sweeps rise, so the rail current there is that of a rising pad, up to 1.9 mA more than on the falling branch at tt and 2.9 mA at ff (design review, WR-10). The I-V tables follow from the sweeps: [Pulldown] and [Pullup] are the driven sweeps less the disabled sweep, [Pullup] and [POWER Clamp] are tabled against Vcc minus Vout, and the disabled current is split at Vcc/2 between [GND Clamp] and [POWER Clamp]. The rail current, the VDDIO current of the disabled sweep that is not pad current, is written into the model as a commented table, because IBIS has no keyword for it.
 
-An edge must settle within 0.5% of its swing about the DC level that the corner's I-V tables give for its fixture, or the configuration fails. The three corners share one axis in each table of the model. Rows are picked where linear interpolation errs most, up to 100, and the report gives the worst reduction error of every table. [Ramp] takes 20% to 80% of the settled swing of the waveforms into 50 ohm (rising to ground, falling to Vcc). Vinh is the highest rising threshold and Vinl the lowest falling threshold over the three corners. C_comp is split into C_comp_power_clamp and C_comp_gnd_clamp by the terminal that returns the AC current, and, as the IBIS Quality Specification asks in section 5.1.1, the written min and max columns of the C_comp family hold the lowest and highest values.
+An edge must settle within 0.5% of its swing about the DC level that the corner's I-V tables give for its fixture, or the configuration fails. The three corners share one axis in each table of the model. Rows are picked where linear interpolation errs most, up to 100, and the report gives the worst reduction error of every table. [Ramp] takes 20% to 80% of the settled swing of the waveforms into 50 ohm (rising to ground, falling to Vcc). Vinh is the highest rising threshold and Vinl the lowest falling threshold over the three corners, and the report gives the hysteresis (rising less falling threshold) of each corner. C_comp is split into C_comp_power_clamp and C_comp_gnd_clamp by the terminal that returns the AC current, and, as the IBIS Quality Specification asks in section 5.1.1, the written min and max columns of the C_comp family hold the lowest and highest values.
 
-A model is written only when all three corners are present, every written waveform ends within 2% of its swing of the DC level of the written I-V tables (IBIS Quality Specification, section 5.4.4), and the written clamp tables reproduce the disabled sweep within 1% of the current, with a floor of 0.1 mA.
+With OE_N high the drive-mode and slew pins make no measurable difference to C_comp. In the main job of 20 December 2026 the spread between configurations was below 0.2 aF at every corner.
+
+A model is written only when all three corners are present, the pin check of every corner passes, every written waveform ends within 2% of its swing of the DC level of the written I-V tables (IBIS Quality Specification, section 5.4.4), and the written clamp tables reproduce the disabled sweep within 1% of the current, with a floor of 0.1 mA.
 
 Sign-off
 --------
 
-``signoff run signoff/efferent_drive.toml`` judges the models. Its bench calls ``efferent-drive bench``, which builds the CI sample's models from the main job's cached runs, reruns the high-impedance sweep of each of those configurations at signoff's corner from signoff's model header and netlist, and prints the worst waveform endpoint distance and the worst clamp-split error of the written tables against the fresh disabled sweep. Only a last line of SIGNOFF PASS is signed off. What is not built or not met yet stands in ``signoff/pending``, which CI prints on every run.
+``signoff run signoff/efferent_drive.toml`` judges the models. Its bench calls ``efferent-drive bench``, which reads the list of models that the last main job wrote (``build/ibis/run.toml``), builds those models again from the main job's cached runs, reruns the high-impedance sweep of each of those configurations at signoff's corner from signoff's model header and netlist, and prints the worst waveform endpoint distance and the worst clamp-split error of the written tables against the fresh disabled sweep. It prints each configuration's own figures as comment lines and names every configuration of the case file that the run did not write. A configuration that the main job refused loses its model from ``build/ibis``, so no model of an earlier run is left beside the list. Only a last line of SIGNOFF PASS is signed off. What is not built or not met yet stands in ``signoff/pending``, which CI prints on every run.
 
 Scaling out
 -----------

@@ -77,8 +77,14 @@ pub fn run(case_path: &Path, options: &Options) -> Result<()> {
     let netlist = PathBuf::from(variable("SIGNOFF_NETLIST")?);
     let folder = PathBuf::from(variable("SIGNOFF_DIR")?);
 
-    // Models as the main job writes them, from its cached runs
-    eprintln!("bench: models of {} from the main job's runs", case.ci_sample.join(", "));
+    // Models as the main job wrote them, from its cached runs
+    let manifest = job::read_manifest(&options.build.join("ibis"), &case)?;
+    let same = |path: &Path| path.canonicalize().with_context(|| format!("cannot find {}", path.display()));
+    if same(&manifest.case)? != same(case_path)? {
+        bail!("the main job's models were made from {}, not {}", manifest.case.display(), case_path.display());
+    }
+    let chosen = manifest.written.clone();
+    eprintln!("bench: models of {} from the main job's runs", chosen.join(", "));
     let package = PackageFile::load(&case.package_path())?;
     let prepared = job::prepare(&case, &options.build)?;
     let pinout = Pinout::new(&case, &prepared.ports)?;
@@ -87,7 +93,7 @@ pub fn run(case_path: &Path, options: &Options) -> Result<()> {
     let folder_of = move |configuration: &str, corner: &str| main_folder.join(configuration).join(corner);
     let all: Vec<String> = case.corners.iter().map(|corner| corner.name.clone()).collect();
     let kit = Models::Kit { library: case.models_path()? };
-    let (main, failures) = job::characterise(&case, &case.ci_sample, &all, &kit, &prepared.path, &pinout, options, &folder_of)?;
+    let (main, failures) = job::characterise(&case, &chosen, &all, &kit, &prepared.path, &pinout, options, &folder_of)?;
     if let Some((configuration, corner, error)) = failures.first() {
         bail!("main-job run {}/{} failed: {}", configuration, corner, error);
     }
@@ -98,14 +104,14 @@ pub fn run(case_path: &Path, options: &Options) -> Result<()> {
     let signoff_pinout = Pinout::new(&case, &signoff_ports)?;
     let mut jobs = Vec::new();
     let mut plans = Vec::new();
-    for name in &case.ci_sample {
+    for name in &chosen {
         let configuration = case.configuration(name)?;
         let (deck, plan) = deck::sweep_session(&case, configuration, &corner, &Models::Header(header.clone()), &netlist, &signoff_pinout, &[Sweep::HighImpedance])?;
         jobs.push(Job { name: format!("fresh/{}/{}", name, corner.name), folder: folder.join("fresh").join(name), deck, outputs: plan.outputs() });
         plans.push(plan);
     }
     let mut fresh = Vec::new();
-    for ((name, plan), outcome) in case.ci_sample.iter().zip(&plans).zip(ngspice::run_all(&jobs, options.workers, &options.cache)?) {
+    for ((name, plan), outcome) in chosen.iter().zip(&plans).zip(ngspice::run_all(&jobs, options.workers, &options.cache)?) {
         let outcome = outcome.with_context(|| format!("bench run {}/{} failed", name, corner.name))?;
         let run = characterise::read_sweeps(plan, &signoff_pinout, &outcome.folder).with_context(|| format!("bench run {}/{}", name, corner.name))?;
         fresh.push(run.sweeps);
@@ -117,7 +123,7 @@ pub fn run(case_path: &Path, options: &Options) -> Result<()> {
         .context("corner has no column")?;
     let mut endpoint: f64 = 0.0;
     let mut split: f64 = 0.0;
-    for (configuration, fresh_sweeps) in case.ci_sample.iter().zip(&fresh) {
+    for (configuration, fresh_sweeps) in chosen.iter().zip(&fresh) {
         let runs: Vec<_> = main.iter().filter(|session| &session.configuration == configuration).map(|session| session.run.clone()).collect();
         let ordered = characterise::columns(&case, configuration, &runs)?;
         let (file, figures) = characterise::model(&case, case.configuration(configuration)?, ordered, &package.columns(), Vec::new())?;
@@ -137,7 +143,11 @@ pub fn run(case_path: &Path, options: &Options) -> Result<()> {
             &fresh_sweeps.hiz,
             CURRENT_FLOOR,
         )?;
-        println!("* {} at {}: endpoint {:.4}%, clamp split {:.4}%", configuration, corner.name, this, this_split);
+        if figures.endpoint_pct.is_empty() {
+            println!("* {} at {}: no waveforms (class {}), clamp split {:.4}%", configuration, corner.name, case.configuration(configuration)?.class, this_split);
+        } else {
+            println!("* {} at {}: endpoint {:.4}%, clamp split {:.4}%", configuration, corner.name, this, this_split);
+        }
         endpoint = endpoint.max(this);
         split = split.max(this_split);
     }
@@ -145,9 +155,9 @@ pub fn run(case_path: &Path, options: &Options) -> Result<()> {
         .configurations
         .iter()
         .map(|configuration| configuration.name.as_str())
-        .filter(|name| !case.ci_sample.iter().any(|chosen| chosen == name))
+        .filter(|name| !chosen.iter().any(|written| written == name))
         .collect();
-    println!("* characterised in this run: {}", case.ci_sample.join(", "));
+    println!("* characterised in this run: {}", chosen.join(", "));
     println!("* not characterised in this run: {}", if left.is_empty() { "none".to_string() } else { left.join(", ") });
     println!("endpoint_pct = {:.4}", endpoint);
     println!("clamp_split_pct = {:.4}", split);

@@ -71,6 +71,12 @@ pub struct Configuration {
     pub oe_n: u8,
     pub model_type: String,
     pub class: Class,
+    /// Largest time step of this configuration's edges, where it differs from [simulation].
+    #[serde(default)]
+    pub edge_max_step: Option<f64>,
+    /// Window of one edge in largest time steps, where it differs from [simulation].
+    #[serde(default)]
+    pub edge_window_steps: Option<u32>,
 }
 
 #[derive(Debug, Clone, Copy, PartialEq, Eq, PartialOrd, Ord, Deserialize)]
@@ -170,6 +176,28 @@ impl Case {
                 bail!("configuration {} is given twice", configuration.name);
             }
             configuration.drive_mode()?;
+            let (model_type, oe_n) = match configuration.class {
+                Class::PushPull | Class::WeakPullup => ("I/O", 0),
+                Class::OpenDrain => ("I/O_open_drain", 0),
+                Class::InputOnly => ("Input", 1),
+            };
+            if configuration.model_type != model_type {
+                bail!(
+                    "configuration {}: class {} writes Model_type {}, not {}",
+                    configuration.name, configuration.class, model_type, configuration.model_type
+                );
+            }
+            if configuration.oe_n != oe_n {
+                bail!("configuration {}: class {} needs oe_n = {}", configuration.name, configuration.class, oe_n);
+            }
+            if let Some(step) = configuration.edge_max_step {
+                if !(step.is_finite() && step > 0.0) {
+                    bail!("configuration {}: edge_max_step = {} is not positive", configuration.name, step);
+                }
+            }
+            if configuration.edge_window_steps == Some(0) {
+                bail!("configuration {}: edge_window_steps must be at least 1", configuration.name);
+            }
             for (key, value) in [("slow", configuration.slow), ("oe_n", configuration.oe_n)] {
                 if value > 1 {
                     bail!("configuration {}: {} = {} is not 0 or 1", configuration.name, key, value);
@@ -287,7 +315,27 @@ impl Case {
     }
 }
 
+impl fmt::Display for Class {
+    fn fmt(&self, f: &mut fmt::Formatter) -> fmt::Result {
+        let name = match self {
+            Class::PushPull => "push-pull",
+            Class::WeakPullup => "weak pull-up",
+            Class::OpenDrain => "open-drain",
+            Class::InputOnly => "input-only",
+        };
+        f.write_str(name)
+    }
+}
+
 impl Configuration {
+    /// Largest time step and window of this configuration's edges, in seconds.
+    pub fn edge_steps(&self, simulation: &Simulation) -> (f64, u32) {
+        (
+            self.edge_max_step.unwrap_or(simulation.edge_max_step),
+            self.edge_window_steps.unwrap_or(simulation.edge_window_steps),
+        )
+    }
+
     /// DM[2:0] as three levels, DM[2] first.
     pub fn drive_mode(&self) -> Result<[bool; 3]> {
         let bits: Vec<char> = self.dm.chars().collect();
@@ -410,7 +458,9 @@ ccomp_frequency = 1e7
     fn load(text: &str) -> Result<Case> {
         let folder = std::env::temp_dir().join(format!("efferent-case-{}", std::process::id()));
         std::fs::create_dir_all(&folder).unwrap();
-        let path = folder.join(format!("case-{:x}.toml", text.len() * 31 + text.bytes().map(usize::from).sum::<usize>()));
+        // One file per call, because the tests run at once
+        static COUNT: std::sync::atomic::AtomicUsize = std::sync::atomic::AtomicUsize::new(0);
+        let path = folder.join(format!("case-{}.toml", COUNT.fetch_add(1, std::sync::atomic::Ordering::SeqCst)));
         std::fs::write(&path, text).unwrap();
         Case::load(&path)
     }
@@ -484,6 +534,31 @@ ccomp_frequency = 1e7
         assert!(corner(-40.1).extrapolated());
         assert!(corner(125.1).extrapolated());
         assert!(corner(-55.0).extrapolation_note().unwrap().contains("-55"));
+    }
+
+    #[test]
+    fn class_must_match_model_type_and_output_enable() {
+        eprintln!("case: a push-pull Input model, an open-drain I/O model and a push-pull with its driver off are refused");
+        let text = GOOD.replacen("model_type = \"I/O\"", "model_type = \"Input\"", 1);
+        assert!(message(load(&text)).contains("Model_type I/O"));
+        let text = GOOD.replacen("class = \"push-pull\"", "class = \"open-drain\"", 1);
+        assert!(message(load(&text)).contains("I/O_open_drain"));
+        let text = GOOD.replacen("oe_n = 0", "oe_n = 1", 1);
+        assert!(message(load(&text)).contains("oe_n = 0"));
+    }
+
+    #[test]
+    fn edge_window_of_a_configuration() {
+        eprintln!("case: a configuration's own edge window replaces [simulation]'s, and zero steps are refused");
+        let case = load(GOOD).unwrap();
+        assert_eq!(case.configuration("strong_fast").unwrap().edge_steps(&case.simulation), (1e-9, 300));
+        let text = GOOD.replacen("class = \"push-pull\"", "class = \"push-pull\"\nedge_max_step = 2e-9\nedge_window_steps = 200", 1);
+        let case = load(&text).unwrap();
+        assert_eq!(case.configuration("strong_fast").unwrap().edge_steps(&case.simulation), (2e-9, 200));
+        let text = GOOD.replacen("class = \"push-pull\"", "class = \"push-pull\"\nedge_window_steps = 0", 1);
+        assert!(message(load(&text)).contains("edge_window_steps"));
+        let text = GOOD.replacen("class = \"push-pull\"", "class = \"push-pull\"\nedge_max_step = -1e-9", 1);
+        assert!(message(load(&text)).contains("edge_max_step"));
     }
 
     #[test]

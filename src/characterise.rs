@@ -82,12 +82,103 @@ pub fn worst_thresholds(rising: [f64; 3], falling: [f64; 3]) -> (f64, f64) {
     (vinl, vinh)
 }
 
+/// Driver current below which a side counts as off, in amperes.
+pub const OFF_CURRENT: f64 = 1e-6;
+/// Largest rail-to-pad resistance of a strong driver side, in ohms.
+pub const STRONG_RESISTANCE: f64 = 500.0;
+
+/// What one side of the driver does into the pin-check fixture.
+#[derive(Debug, Clone, Copy, PartialEq, Eq)]
+pub enum Drive {
+    Off,
+    Weak,
+    Strong,
+}
+
+/// One side of the driver at its pin-check operating point.
+#[derive(Debug, Clone, Copy)]
+pub struct Side {
+    /// Pad voltage with the fixture attached.
+    pub level: f64,
+    /// Pad current less the high-impedance current at that level, positive in the sense the side drives.
+    pub current: f64,
+    /// Voltage from the side's rail to the pad over that current, in ohms.
+    pub resistance: f64,
+}
+
+impl Side {
+    pub fn new(level: f64, current: f64, rail_to_pad: f64) -> Side {
+        Side { level, current, resistance: rail_to_pad / current }
+    }
+
+    pub fn drive(&self) -> Result<Drive> {
+        if !(self.level.is_finite() && self.current.is_finite()) {
+            bail!("pad level {} V and driver current {} A are not numbers", self.level, self.current);
+        }
+        if self.current.abs() < OFF_CURRENT {
+            return Ok(Drive::Off);
+        }
+        if self.current < 0.0 {
+            bail!("the driver current is {:.4e} A, against the sense of its rail", self.current);
+        }
+        Ok(if self.resistance <= STRONG_RESISTANCE { Drive::Strong } else { Drive::Weak })
+    }
+}
+
+/// The pull-up with data high into R_fixture to ground, and the pull-down with data low into R_fixture to Vcc.
+#[derive(Debug, Clone, Copy)]
+pub struct PinFigures {
+    pub pullup: Side,
+    pub pulldown: Side,
+}
+
+/// Pull-up and pull-down that a class must show at its pins.
+pub fn expected_drive(class: Class) -> (Drive, Drive) {
+    match class {
+        Class::PushPull => (Drive::Strong, Drive::Strong),
+        Class::WeakPullup => (Drive::Weak, Drive::Strong),
+        Class::OpenDrain => (Drive::Off, Drive::Strong),
+        Class::InputOnly => (Drive::Off, Drive::Off),
+    }
+}
+
+/// Refuse a configuration whose pins do not drive as its class says.
+pub fn check_pins(class: Class, figures: &PinFigures) -> Result<()> {
+    let (up, down) = expected_drive(class);
+    for (name, side, expected) in [("pull-up", figures.pullup, up), ("pull-down", figures.pulldown, down)] {
+        let found = side.drive().with_context(|| format!("pin check, {}", name))?;
+        if found != expected {
+            bail!(
+                "pin check: the {} is {:?} ({:.4e} A at {:.4} V, {:.4e} ohm), but class {} needs it {:?}",
+                name, found, side.current, side.level, side.resistance, class, expected
+            );
+        }
+    }
+    Ok(())
+}
+
+/// Weak pull-up resistance from an I-V table: Vcc over the current with the pad at 0 V.
+pub fn pullup_resistance(tables: &CornerTables) -> Option<f64> {
+    tables.pullup.as_ref().map(|pullup| tables.vcc / -pullup.at(tables.vcc))
+}
+
+/// Highest less lowest of some values, and that range as a share of the lowest.
+pub fn spread(values: &[f64]) -> Option<(f64, f64)> {
+    if values.is_empty() || values.iter().any(|value| !value.is_finite()) {
+        return None;
+    }
+    let lowest = values.iter().copied().fold(f64::INFINITY, f64::min);
+    let highest = values.iter().copied().fold(f64::NEG_INFINITY, f64::max);
+    Some((highest - lowest, (highest - lowest) / lowest))
+}
+
 /// Everything measured in one session.
 #[derive(Debug, Clone)]
 pub struct CornerRun {
     pub corner: Corner,
     pub sweeps: Sweeps,
     pub tables: CornerTables,
+    pub pins: PinFigures,
     pub fixtures: Vec<FixtureRun>,
     pub capacitance: Capacitance,
     /// Pad voltage where IN rises and where it falls.
@@ -140,7 +231,9 @@ fn onto(axis: &[f64], v: &[f64], current: &[f64]) -> Vec<f64> {
 
 /// The segment of a fixture run from one input edge to `until`, with t = 0 at the edge.
 fn segment(t: &[f64], v: &[f64], i: &[f64], from: f64, until: f64) -> Result<(Edge, Vec<f64>)> {
-    if t.first().map_or(true, |first| *first > from) || t.last().map_or(true, |last| *last < until) {
+    // A run that stops a rounding error short of its stop time still covers it
+    let slack = 1e-9 * until.abs();
+    if t.first().map_or(true, |first| *first > from) || t.last().map_or(true, |last| *last < until - slack) {
         bail!("the run does not cover {} s to {} s", from, until);
     }
     let mut times = vec![0.0];
@@ -194,7 +287,23 @@ pub fn state_current(tables: &CornerTables, high: bool, v: &[f64]) -> Result<Vec
 /// Read and check every result of one session.
 pub fn analyse(configuration: &Configuration, corner: &Corner, plan: &Plan, pinout: &Pinout, folder: &Path) -> Result<CornerRun> {
     let context = || format!("configuration {} at corner {} in {}", configuration.name, corner.name, folder.display());
-    analyse_inner(corner, plan, pinout, folder).with_context(context)
+    analyse_inner(configuration.class, corner, plan, pinout, folder).with_context(context)
+}
+
+/// Read the pin-check operating points against the high-impedance sweep.
+pub fn read_pins(plan: &Plan, sweeps: &Sweeps, folder: &Path) -> Result<PinFigures> {
+    let side = |file: &str| -> Result<(f64, f64)> {
+        let data = read(folder, file)?;
+        if data.rows() != 1 {
+            bail!("{}/{} holds {} rows, not one operating point", folder.display(), file, data.rows());
+        }
+        let level = data.column("v(pad)")?[0];
+        let pad = into_buffer(data.column("i(vpad)")?[0]);
+        Ok((level, pad - table::interp(&sweeps.v, &sweeps.hiz, level)))
+    };
+    let (high, into_high) = side(&plan.pins.high_file)?;
+    let (low, into_low) = side(&plan.pins.low_file)?;
+    Ok(PinFigures { pullup: Side::new(high, -into_high, plan.vcc - high), pulldown: Side::new(low, into_low, low) })
 }
 
 /// The I-V sweeps of one session, read and checked.
@@ -245,11 +354,13 @@ pub fn read_sweeps(plan: &SweepPlan, pinout: &Pinout, folder: &Path) -> Result<S
     Ok(SweepRun { sweeps, balance, largest_current: largest, low_terminals: low.map(|(_, currents)| currents), hiz_terminals })
 }
 
-fn analyse_inner(corner: &Corner, plan: &Plan, pinout: &Pinout, folder: &Path) -> Result<CornerRun> {
+fn analyse_inner(class: Class, corner: &Corner, plan: &Plan, pinout: &Pinout, folder: &Path) -> Result<CornerRun> {
     let vcc = plan.vcc;
 
-    // I-V sweeps
+    // I-V sweeps, trusted once the pins drive as the class says
     let SweepRun { sweeps, balance, largest_current, low_terminals, hiz_terminals } = read_sweeps(&plan.sweep, pinout, folder)?;
+    let pins = read_pins(plan, &sweeps, folder)?;
+    check_pins(class, &pins)?;
     let tables = corner_tables(&sweeps)?;
 
     // V-t waveforms
@@ -263,12 +374,8 @@ fn analyse_inner(corner: &Corner, plan: &Plan, pinout: &Pinout, folder: &Path) -
         let currents = terminals(&data, pinout)?;
         let v_low = table::load_line(&sweeps.v, &state_current(&tables, false, &sweeps.v)?, fixture.r, fixture.v)
             .with_context(|| format!("output-low DC level on the {} fixture", fixture.name))?;
-        let v_high = if tables.pullup.is_some() {
-            table::load_line(&sweeps.v, &state_current(&tables, true, &sweeps.v)?, fixture.r, fixture.v)
-                .with_context(|| format!("output-high DC level on the {} fixture", fixture.name))?
-        } else {
-            fixture.v
-        };
+        let v_high = table::load_line(&sweeps.v, &state_current(&tables, true, &sweeps.v)?, fixture.r, fixture.v)
+            .with_context(|| format!("output-high DC level on the {} fixture", fixture.name))?;
         let edge = |from: f64, until: f64, v_start: f64, v_final: f64, name: &str| -> Result<EdgeRun> {
             let (edge, vddio) = segment(t, pad, &currents.vddio, from, until)?;
             check_edge_start(edge.v[0], v_start, v_final).with_context(|| format!("{} edge on the {} fixture", name, fixture.name))?;
@@ -332,6 +439,7 @@ fn analyse_inner(corner: &Corner, plan: &Plan, pinout: &Pinout, folder: &Path) -
         corner: corner.clone(),
         sweeps,
         tables,
+        pins,
         fixtures,
         capacitance,
         rising_threshold,
@@ -354,6 +462,7 @@ fn step_times(log: &Path, plan: &Plan) -> Result<Vec<(String, f64)>> {
         .with_context(|| format!("{}: an elapsed-time line does not parse", log.display()))?;
     let mut names = vec!["load".to_string()];
     names.extend(plan.sweep.sweeps.iter().map(|sweep| format!("{} sweep", sweep.label())));
+    names.push("pin check".to_string());
     names.extend(plan.fixtures.iter().map(|fixture| format!("edges into 50 ohm to {}", fixture.name)));
     names.push("C_comp".to_string());
     names.push("thresholds".to_string());
@@ -540,11 +649,7 @@ pub fn model(case: &Case, configuration: &Configuration, runs: [&CornerRun; 3], 
                 let run = runs[column];
                 let tables = written[column].tables();
                 let state = state_current(&tables, rising_edge, &run.sweeps.v)?;
-                let target = if rising_edge && tables.pullup.is_none() {
-                    fixture.v
-                } else {
-                    table::load_line(&run.sweeps.v, &state, fixture.r, runs[column].fixtures[index].fixture.v)?
-                };
+                let target = table::load_line(&run.sweeps.v, &state, fixture.r, run.fixtures[index].fixture.v)?;
                 endpoint[column] = waveform::endpoint_error_pct(&reduced.t, &reduced.columns[column], target, swings[column]);
             }
             figures.endpoint_pct.push((label.clone(), endpoint));
@@ -747,6 +852,105 @@ mod tests {
         assert!(Capacitance::closed(1e-12, 0.4e-12, 0.611e-12).is_err());
         assert!(Capacitance::closed(-1e-12, -0.4e-12, -0.6e-12).is_err());
         assert!(Capacitance::closed(f64::NAN, 0.4e-12, 0.6e-12).is_err());
+    }
+
+    #[test]
+    fn driver_sides_just_past_each_limit() {
+        eprintln!("pins: 0.99 uA is off and 1.01 uA is not; 500 ohm is strong and 501 ohm weak; a reversed or garbled side fails");
+        assert_eq!(Side { level: 0.0, current: 0.99e-6, resistance: 3.3e6 }.drive().unwrap(), Drive::Off);
+        assert_eq!(Side { level: 0.0, current: -0.99e-6, resistance: -3.3e6 }.drive().unwrap(), Drive::Off);
+        assert_eq!(Side { level: 0.0, current: 1.01e-6, resistance: 3.3e6 }.drive().unwrap(), Drive::Weak);
+        assert_eq!(Side::new(3.0, 0.3 / 500.0, 0.3).drive().unwrap(), Drive::Strong);
+        assert_eq!(Side::new(3.0, 0.3 / 501.0, 0.3).drive().unwrap(), Drive::Weak);
+        assert!(Side::new(0.1, -2e-6, 3.2).drive().is_err());
+        assert!(Side::new(f64::NAN, 1e-3, 3.2).drive().is_err());
+    }
+
+    #[test]
+    fn pins_must_drive_as_the_class_says() {
+        eprintln!("pins: each class passes with its own sides and fails with another's");
+        let strong = Side::new(2.5, 2.5 / 50.0, 0.8);
+        let weak = Side::new(0.034, 0.034 / 50.0, 3.266);
+        let off = Side::new(1e-7, 2e-9, 3.3);
+        let sides = [(Class::PushPull, strong, strong), (Class::WeakPullup, weak, strong), (Class::OpenDrain, off, strong), (Class::InputOnly, off, off)];
+        for (class, pullup, pulldown) in sides {
+            check_pins(class, &PinFigures { pullup, pulldown }).unwrap();
+            for (other, other_up, other_down) in sides {
+                if other != class {
+                    let error = format!("{:#}", check_pins(class, &PinFigures { pullup: other_up, pulldown: other_down }).unwrap_err());
+                    assert!(error.contains("pull-"), "{} with {} sides: {}", class, other, error);
+                }
+            }
+        }
+    }
+
+    #[test]
+    fn pin_check_files_read_whole_or_refused() {
+        eprintln!("pins: one row per operating point less the high-impedance current; two rows, a missing column and a missing file fail");
+        let folder = std::env::temp_dir().join(format!("efferent-pins-{}", std::process::id()));
+        std::fs::create_dir_all(&folder).unwrap();
+        let case = Case::load(&Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases/gpiov2.toml")).unwrap();
+        let configuration = case.configuration("weak_pullup").unwrap();
+        let corner = case.corner("tt").unwrap();
+        let axis = deck::SweepAxis::new(3.3);
+        let v: Vec<f64> = (0..100).map(|index| axis.first + index as f64 * axis.step).collect();
+        let sweeps = Sweeps { vcc: 3.3, hiz: v.iter().map(|v| 1e-6 * v).collect(), hiz_vddio: vec![0.0; 100], low: None, high: None, v };
+        let plan = deck::session(&case, configuration, corner, &Models::Header(PathBuf::from("/h.sp")), Path::new("/n.sp"), &ports_pinout(&case)).unwrap().plan;
+
+        // Pull-up: 34 mV into 50 ohm sources 0.68 mA, and 34 nA of it is high-impedance current
+        std::fs::write(folder.join(&plan.pins.high_file), "v(pad) i(vpad)\n3.4e-2 6.8e-4\n").unwrap();
+        std::fs::write(folder.join(&plan.pins.low_file), "v(pad) i(vpad)\n0.7 -4.0e-2\n").unwrap();
+        let pins = read_pins(&plan, &sweeps, &folder).unwrap();
+        assert!((pins.pullup.current - (6.8e-4 + 3.4e-8)).abs() < 1e-12, "{:?}", pins.pullup);
+        assert!((pins.pullup.resistance - (3.3 - 0.034) / (6.8e-4 + 3.4e-8)).abs() < 1e-6);
+        assert!((pins.pulldown.current - (4.0e-2 - 0.7e-6)).abs() < 1e-12, "{:?}", pins.pulldown);
+        assert_eq!(pins.pullup.drive().unwrap(), Drive::Weak);
+        assert_eq!(pins.pulldown.drive().unwrap(), Drive::Strong);
+
+        std::fs::write(folder.join(&plan.pins.low_file), "v(pad) i(vpad)\n0.7 4.0e-2\n0.8 4.1e-2\n").unwrap();
+        assert!(format!("{:#}", read_pins(&plan, &sweeps, &folder).unwrap_err()).contains("2 rows"));
+        std::fs::write(folder.join(&plan.pins.low_file), "v(pad)\n0.7\n").unwrap();
+        assert!(format!("{:#}", read_pins(&plan, &sweeps, &folder).unwrap_err()).contains("i(vpad)"));
+        std::fs::remove_file(folder.join(&plan.pins.low_file)).unwrap();
+        assert!(format!("{:#}", read_pins(&plan, &sweeps, &folder).unwrap_err()).contains(&plan.pins.low_file));
+    }
+
+    #[test]
+    fn spread_and_pullup_resistance() {
+        eprintln!("figures: the C_comp spread in every order, and a 5 kohm pull-up read off its table");
+        for values in [[0.57e-12, 0.61e-12, 0.60e-12], [0.61e-12, 0.60e-12, 0.57e-12], [0.60e-12, 0.57e-12, 0.61e-12]] {
+            let (range, share) = spread(&values).unwrap();
+            assert!((range - 0.04e-12).abs() < 1e-18 && (share - 0.04 / 0.57).abs() < 1e-9);
+        }
+        assert!(spread(&[]).is_none() && spread(&[1e-12, f64::NAN]).is_none());
+        let x: Vec<f64> = (0..=33).map(|index| index as f64 * 0.1).collect();
+        let pullup = Curve::new(x.clone(), x.iter().map(|v| -v / 5000.0).collect()).unwrap();
+        let flat = Curve::new(x.clone(), vec![0.0; x.len()]).unwrap();
+        let tables = CornerTables { vcc: 3.3, pulldown: None, pullup: Some(pullup), gnd_clamp: flat.clone(), power_clamp: flat.clone(), rail: flat };
+        assert!((pullup_resistance(&tables).unwrap() - 5000.0).abs() < 1e-6);
+        assert!(pullup_resistance(&CornerTables { pullup: None, ..tables }).is_none());
+    }
+
+    fn ports_pinout(case: &Case) -> Pinout {
+        let pins = &case.pins;
+        let mut ports = vec![pins.pad.clone(), pins.slow.clone(), pins.output_enable_n.clone(), pins.data.clone(), pins.input.clone()];
+        for list in [&pins.vddio, &pins.vssio, &pins.core, &pins.at_vddio, &pins.at_vccd, &pins.low, &pins.drive_mode, &pins.open] {
+            ports.extend(list.iter().cloned());
+        }
+        Pinout::new(case, &ports).unwrap()
+    }
+
+    #[test]
+    fn segment_covers_its_window_within_rounding() {
+        eprintln!("segment: a run that ends 1e-21 s short of its stop covers it, one that ends 1 ps short does not");
+        let t = [0.0, 0.5e-6, 1.001e-6];
+        let v = [0.0, 1.0, 1.0];
+        let stop = 1e-9 + 2.0 * (2e-9 * 250.0);
+        assert!(stop > 1.001e-6);
+        let (edge, _) = segment(&t, &v, &v, 0.1e-6, stop).unwrap();
+        assert_eq!(edge.t.len(), 3);
+        assert!(segment(&t, &v, &v, 0.1e-6, 1.001e-6 + 1e-12).is_err());
+        assert!(segment(&t, &v, &v, -1e-9, 1.0e-6).is_err());
     }
 
     #[test]

@@ -13,6 +13,8 @@ const EDGES: &str = include_str!("../decks/edges.sp");
 const CCOMP: &str = include_str!("../decks/ccomp.sp");
 const THRESHOLDS: &str = include_str!("../decks/thresholds.sp");
 const OPERATING_POINT: &str = include_str!("../decks/op.sp");
+const PINS: &str = include_str!("../decks/pins.sp");
+const INPUT_SWEEP: &str = include_str!("../decks/input_sweep.sp");
 
 /// Points of every I-V sweep.
 pub const SWEEP_POINTS: usize = 100;
@@ -268,12 +270,21 @@ pub struct Fixture {
     pub file: String,
 }
 
+/// Operating points that show what the configuration's pins do: data high into R_fixture to ground, data low into R_fixture to Vcc.
+#[derive(Debug, Clone)]
+pub struct PinCheck {
+    pub r: f64,
+    pub high_file: String,
+    pub low_file: String,
+}
+
 /// What one session runs and where each result lands.
 #[derive(Debug, Clone)]
 pub struct Plan {
     pub vcc: f64,
     pub vccd: f64,
     pub sweep: SweepPlan,
+    pub pins: PinCheck,
     pub fixtures: Vec<Fixture>,
     pub edges: EdgeTiming,
     pub ccomp_file: String,
@@ -292,6 +303,8 @@ impl SweepPlan {
 impl Plan {
     pub fn outputs(&self) -> Vec<String> {
         let mut files = self.sweep.outputs();
+        files.push(self.pins.high_file.clone());
+        files.push(self.pins.low_file.clone());
         files.extend(self.fixtures.iter().map(|fixture| fixture.file.clone()));
         files.push(self.ccomp_file.clone());
         files.push(self.ccomp_bias_file.clone());
@@ -479,6 +492,39 @@ pub fn sweep_session(
     Ok((text, plan))
 }
 
+/// A session that sweeps the pad from `start` to `stop` with the driver off and writes the pad and IN voltages.
+#[allow(clippy::too_many_arguments)]
+pub fn input_sweep_session(
+    case: &Case,
+    configuration: &Configuration,
+    corner: &Corner,
+    models: &Models,
+    netlist: &Path,
+    pinout: &Pinout,
+    start: f64,
+    stop: f64,
+    step: f64,
+    file: &str,
+) -> Result<String> {
+    if !(step != 0.0 && (stop - start) / step > 0.0) {
+        bail!("a pad sweep from {} V to {} V cannot take steps of {} V", start, stop, step);
+    }
+    // Half a step past the stop, so that ngspice keeps the last point
+    let sweep = fill(
+        INPUT_SWEEP,
+        &[
+            ("start", number(start)),
+            ("stop", number(stop + step / 2.0)),
+            ("step", number(step)),
+            ("enable", pinout.source_of(Role::OutputEnable)?),
+            ("enable_level", number(corner.vccd)),
+            ("file", file.to_string()),
+            ("input", pinout.input_node()?),
+        ],
+    )?;
+    session_text(case, configuration, corner, models, netlist, pinout, &[sweep], &[])
+}
+
 /// Build the session deck of one configuration at one corner.
 pub fn session(
     case: &Case,
@@ -499,12 +545,30 @@ pub fn session(
     let enable_driver = if configuration.drives() { 0.0 } else { vccd };
     let mut analyses = Vec::new();
 
+    // Pins as the configuration sets them, before any table is trusted
+    let pins = PinCheck { r: R_FIXTURE, high_file: "pins_high.txt".to_string(), low_file: "pins_low.txt".to_string() };
+    analyses.push(fill(
+        PINS,
+        &[
+            ("r_fixture", number(pins.r)),
+            ("vcc", number(vcc)),
+            ("enable", enable.clone()),
+            ("enable_level", number(enable_driver)),
+            ("data", data.clone()),
+            ("vccd", number(vccd)),
+            ("high_file", pins.high_file.clone()),
+            ("low_file", pins.low_file.clone()),
+            ("currents", current_list.clone()),
+        ],
+    )?);
+
     let simulation = &case.simulation;
+    let (max_step, window_steps) = configuration.edge_steps(simulation);
     let edges = EdgeTiming {
         delay: simulation.data_delay,
         transition: simulation.data_transition,
-        window: simulation.edge_max_step * f64::from(simulation.edge_window_steps),
-        max_step: simulation.edge_max_step,
+        window: max_step * f64::from(window_steps),
+        max_step,
     };
     let mut fixtures = Vec::new();
     if configuration.drives() {
@@ -582,6 +646,7 @@ pub fn session(
             vcc,
             vccd,
             sweep,
+            pins,
             fixtures,
             edges,
             ccomp_file,

@@ -21,6 +21,7 @@ impl Tmm {
     }
 }
 
+#[derive(Clone, Debug)]
 pub struct IvTable {
     pub v: Vec<f64>,
     pub typ: Vec<f64>,
@@ -28,6 +29,7 @@ pub struct IvTable {
     pub max: Vec<f64>,
 }
 
+#[derive(Clone, Debug)]
 pub struct Waveform {
     pub r_fixture: f64,
     pub v_fixture: Tmm,
@@ -37,6 +39,7 @@ pub struct Waveform {
     pub max: Vec<f64>,
 }
 
+#[derive(Clone, Debug)]
 pub struct Ramp {
     pub dv_rise: Tmm,
     pub dt_rise: Tmm,
@@ -45,6 +48,7 @@ pub struct Ramp {
     pub r_load: f64,
 }
 
+#[derive(Clone, Debug)]
 pub struct Model {
     pub name: String,
     /// "I/O", "I/O_open_drain" or "Input"
@@ -75,12 +79,14 @@ pub struct Model {
     pub falling: Vec<Waveform>,
 }
 
+#[derive(Clone, Debug)]
 pub struct Package {
     pub r: Tmm,
     pub l: Tmm,
     pub c: Tmm,
 }
 
+#[derive(Clone, Debug)]
 pub struct Pin {
     pub name: String,
     pub signal: String,
@@ -88,6 +94,7 @@ pub struct Pin {
     pub model: String,
 }
 
+#[derive(Clone, Debug)]
 pub struct File {
     pub file_name: String,
     pub file_rev: String,

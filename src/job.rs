@@ -78,6 +78,7 @@ pub fn prepare(case: &Case, build: &Path) -> Result<Netlist> {
 }
 
 /// One finished session, analysed.
+#[derive(Clone)]
 pub struct Session {
     pub configuration: String,
     pub corner: String,
@@ -125,6 +126,7 @@ pub fn characterise(
 }
 
 /// A written model with its figures.
+#[derive(Clone)]
 pub struct Written {
     pub configuration: String,
     pub path: PathBuf,
@@ -226,6 +228,19 @@ pub fn run(case_path: &Path, sample: bool, options: &Options) -> Result<()> {
         }
     }
 
+    // A refused configuration keeps no model from an earlier run
+    for configuration in refused.keys() {
+        for extension in ["ibs", "values.toml"] {
+            let stale = ibis_folder.join(format!("{}.{}", configuration, extension));
+            if stale.exists() {
+                fs::remove_file(&stale).with_context(|| format!("cannot remove {}", stale.display()))?;
+                eprintln!("write: removed {} of an earlier run", stale.display());
+            }
+        }
+    }
+    let names: Vec<String> = written.iter().map(|model| model.configuration.clone()).collect();
+    write_manifest(&ibis_folder, case_path, &names)?;
+
     let report = report::write(&options.build.join("report"), &case, &chosen, &netlist, &sessions, &written, &refused, &version)?;
     eprintln!("report: {}", report.display());
     if !refused.is_empty() {
@@ -235,6 +250,45 @@ pub fn run(case_path: &Path, sample: bool, options: &Options) -> Result<()> {
         bail!("{} of {} configurations have no model", refused.len(), chosen.len());
     }
     Ok(())
+}
+
+/// Models written by the last main job, as the signoff bench reads them.
+#[derive(Debug, Clone, serde::Serialize, serde::Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct Manifest {
+    pub case: PathBuf,
+    pub written: Vec<String>,
+}
+
+pub const MANIFEST: &str = "run.toml";
+
+fn write_manifest(folder: &Path, case: &Path, written: &[String]) -> Result<()> {
+    fs::create_dir_all(folder)?;
+    let manifest = Manifest { case: case.to_path_buf(), written: written.to_vec() };
+    let text = format!("# Written by efferent-drive run: the models of its last call\n{}", toml::to_string(&manifest)?);
+    let path = folder.join(MANIFEST);
+    let staging = folder.join(format!(".{}.{}.partial", MANIFEST, std::process::id()));
+    fs::write(&staging, text)?;
+    fs::rename(&staging, &path)?;
+    Ok(())
+}
+
+/// The main job's list of written models, each of which must be on disk.
+pub fn read_manifest(folder: &Path, case: &Case) -> Result<Manifest> {
+    let path = folder.join(MANIFEST);
+    let text = fs::read_to_string(&path).with_context(|| format!("cannot read {}; run the main job first", path.display()))?;
+    let manifest: Manifest = toml::from_str(&text).map_err(|error| anyhow::anyhow!("{}: {}", path.display(), error))?;
+    if manifest.written.is_empty() {
+        bail!("{} lists no written model", path.display());
+    }
+    for name in &manifest.written {
+        case.configuration(name).with_context(|| format!("{} lists {}", path.display(), name))?;
+        let model = folder.join(format!("{}.ibs", name));
+        if !model.is_file() {
+            bail!("{} lists {}, but {} is missing", path.display(), name, model.display());
+        }
+    }
+    Ok(manifest)
 }
 
 /// `efferent-drive measure-repair`: how far the netlist repair moves the GND clamp current at -Vcc at the typical corner.

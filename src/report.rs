@@ -75,6 +75,64 @@ pub fn write(
         writeln!(text, "- {}/{}: {}", session.configuration, session.corner, steps.join(", "))?;
     }
 
+    // Pin check of every session
+    writeln!(text, "\n## Pin check\n")?;
+    writeln!(
+        text,
+        "Each session first solves two operating points: data high into {r} ohm to ground, and data low into {r} ohm to VDDIO. The driver current is the pad current less the high-impedance current at the same pad voltage. A side is off below {off}, strong up to {strong} ohm from its rail to the pad, and weak above that. A configuration whose sides differ from its class gets no model.\n",
+        r = crate::deck::R_FIXTURE,
+        off = si(crate::characterise::OFF_CURRENT, "A"),
+        strong = crate::characterise::STRONG_RESISTANCE
+    )?;
+    writeln!(text, "| configuration | corner | high level into 50 ohm to ground | pull-up current | pull-up resistance | low level into 50 ohm to VDDIO | pull-down current | pull-down resistance |")?;
+    writeln!(text, "|---|---|---|---|---|---|---|---|")?;
+    for session in sessions {
+        let pins = &session.run.pins;
+        let resistance = |side: &crate::characterise::Side| match side.drive() {
+            Ok(crate::characterise::Drive::Off) => "off".to_string(),
+            _ => format!("{}ohm", crate::ibis::format_si(side.resistance)),
+        };
+        writeln!(
+            text,
+            "| {} | {} | {} | {} | {} | {} | {} | {} |",
+            session.configuration,
+            session.corner,
+            si(pins.pullup.level, "V"),
+            si(pins.pullup.current, "A"),
+            resistance(&pins.pullup),
+            si(pins.pulldown.level, "V"),
+            si(pins.pulldown.current, "A"),
+            resistance(&pins.pulldown)
+        )?;
+    }
+
+    // Driver-off capacitance of every configuration
+    writeln!(text, "\n## C_comp with the driver off\n")?;
+    writeln!(text, "| configuration | {} |", case.corners.iter().map(|corner| corner.name.as_str()).collect::<Vec<_>>().join(" | "))?;
+    writeln!(text, "|---|{}", "---|".repeat(case.corners.len()))?;
+    let mut by_corner: Vec<Vec<f64>> = vec![Vec::new(); case.corners.len()];
+    for model in written {
+        let mut cells = Vec::new();
+        for (index, corner) in case.corners.iter().enumerate() {
+            match sessions.iter().find(|session| session.configuration == model.configuration && session.corner == corner.name) {
+                Some(session) => {
+                    by_corner[index].push(session.run.capacitance.total);
+                    cells.push(si(session.run.capacitance.total, "F"));
+                }
+                None => cells.push("no run".to_string()),
+            }
+        }
+        writeln!(text, "| {} | {} |", model.configuration, cells.join(" | "))?;
+    }
+    let spread: Vec<String> = by_corner
+        .iter()
+        .map(|values| match crate::characterise::spread(values) {
+            Some((range, share)) => format!("{} ({:.2}%)", si(range, "F"), 100.0 * share),
+            None => "none".to_string(),
+        })
+        .collect();
+    writeln!(text, "| spread (highest less lowest, share of the lowest) | {} |", spread.join(" | "))?;
+
     // Per configuration
     for model in written {
         writeln!(text, "\n## {}\n", model.configuration)?;
@@ -94,19 +152,25 @@ pub fn write(
             row(&mut text, &format!("reduction error, {} (% of swing)", name), *values)?;
         }
 
-        writeln!(text, "\n| corner | C_comp | to VDDIO | to ground | rising threshold | falling threshold | worst current balance |")?;
-        writeln!(text, "|---|---|---|---|---|---|---|")?;
+        writeln!(text, "\n| corner | C_comp | to VDDIO | to ground | rising threshold | falling threshold | hysteresis | pull-up resistance from [Pullup] at 0 V | worst current balance |")?;
+        writeln!(text, "|---|---|---|---|---|---|---|---|---|")?;
         for session in sessions.iter().filter(|session| session.configuration == model.configuration) {
             let run = &session.run;
+            let pullup = match crate::characterise::pullup_resistance(&run.tables) {
+                Some(resistance) => format!("{}ohm", crate::ibis::format_si(resistance)),
+                None => "no [Pullup]".to_string(),
+            };
             writeln!(
                 text,
-                "| {} | {} | {} | {} | {} | {} | {} |",
+                "| {} | {} | {} | {} | {} | {} | {} | {} | {} |",
                 session.corner,
                 si(run.capacitance.total, "F"),
                 si(run.capacitance.power, "F"),
                 si(run.capacitance.ground, "F"),
                 si(run.rising_threshold, "V"),
                 si(run.falling_threshold, "V"),
+                si(run.rising_threshold - run.falling_threshold, "V"),
+                pullup,
                 si(run.balance, "A"),
             )?;
         }

@@ -1,5 +1,6 @@
-//! Invariants on real output of the strong push-pull configuration
+//! Invariants on real output of the CI sample
 
+use std::collections::BTreeMap;
 use std::path::{Path, PathBuf};
 use std::sync::OnceLock;
 
@@ -18,7 +19,11 @@ struct Real {
     netlist: Netlist,
     pinout: Pinout,
     options: Options,
+    /// Sessions of every configuration of the CI sample.
+    all: Vec<Session>,
+    /// Sessions of strong_fast.
     sessions: Vec<Session>,
+    models: BTreeMap<String, Written>,
     written: Written,
 }
 
@@ -26,12 +31,12 @@ fn root() -> PathBuf {
     PathBuf::from(env!("CARGO_MANIFEST_DIR"))
 }
 
-/// Characterise strong_fast at every corner once for all tests; runs come from the shared cache when they can.
+/// Characterise the CI sample at every corner once for all tests; runs come from the shared cache when they can.
 fn real() -> &'static Real {
     static REAL: OnceLock<Real> = OnceLock::new();
     REAL.get_or_init(|| {
-        eprintln!("real: characterising {} at every corner (cached runs are reused)", CONFIGURATION);
         let case = Case::load(&root().join("tests/cases/gpiov2.toml")).expect("case file");
+        eprintln!("real: characterising {} at every corner (cached runs are reused)", case.ci_sample.join(", "));
         let build = root().join("target/real");
         let mut options = Options::new(&build, None);
         options.cache = root().join("build/cache");
@@ -41,16 +46,29 @@ fn real() -> &'static Real {
         let corners: Vec<String> = case.corners.iter().map(|corner| corner.name.clone()).collect();
         let folder = build.clone();
         let folder_of = move |configuration: &str, corner: &str| characterise::run_folder(&folder, configuration, corner);
-        let (sessions, failures) =
-            job::characterise(&case, &[CONFIGURATION.to_string()], &corners, &models, &netlist.path, &pinout, &options, &folder_of)
-                .expect("sessions");
+        let (all, failures) =
+            job::characterise(&case, &case.ci_sample, &corners, &models, &netlist.path, &pinout, &options, &folder_of).expect("sessions");
         assert!(failures.is_empty(), "sessions failed: {:?}", failures);
         let package = PackageFile::load(&case.package_path()).expect("package");
-        let mine: Vec<&Session> = sessions.iter().collect();
-        let notes = job::notes(&case, &netlist, &mine, "ngspice", &package);
-        let written = job::write_model(&case, CONFIGURATION, &sessions, notes, &package, &build.join("ibis")).expect("model");
-        Real { case, netlist, pinout, options, sessions, written }
+        let mut written = BTreeMap::new();
+        for name in &case.ci_sample {
+            let mine: Vec<&Session> = all.iter().filter(|session| &session.configuration == name).collect();
+            let notes = job::notes(&case, &netlist, &mine, "ngspice", &package);
+            let model = job::write_model(&case, name, &all, notes, &package, &build.join("ibis")).unwrap_or_else(|error| panic!("model of {}: {:#}", name, error));
+            written.insert(name.clone(), model);
+        }
+        let sessions = all.iter().filter(|session| session.configuration == CONFIGURATION).cloned().collect();
+        let first = written.get(CONFIGURATION).expect("strong_fast is in the CI sample").clone();
+        Real { case, netlist, pinout, options, all, sessions, models: written, written: first }
     })
+}
+
+fn model(configuration: &str) -> &'static Written {
+    real().models.get(configuration).unwrap_or_else(|| panic!("{} is not in the CI sample", configuration))
+}
+
+fn session_of(configuration: &str, corner: &str) -> &'static Session {
+    real().all.iter().find(|session| session.configuration == configuration && session.corner == corner).expect("session")
 }
 
 fn session(corner: &str) -> &'static Session {
@@ -187,7 +205,8 @@ fn ramp_matches_a_hand_calculation() {
     let ramp = real().written.file.model.ramp.as_ref().expect("ramp");
     let plan_timing = {
         let case = &real().case;
-        let window = case.simulation.edge_max_step * f64::from(case.simulation.edge_window_steps);
+        let (max_step, steps) = case.configuration(CONFIGURATION).unwrap().edge_steps(&case.simulation);
+        let window = max_step * f64::from(steps);
         (case.simulation.data_delay + case.simulation.data_transition / 2.0, window)
     };
     for (fixture, rising) in [("gnd", true), ("vcc", false)] {
@@ -348,21 +367,8 @@ fn later_steps_rerun_with_every_run_cached() {
 }
 
 #[test]
-fn peer_reader_agrees_with_the_written_model() {
-    eprintln!("real: ecdtools reads the written model and agrees with the writer");
-    let python = std::env::var("PEER_PYTHON").expect("PEER_PYTHON must name the Python of the peer reader's venv");
-    let path: &Path = &real().written.path;
-    let status = std::process::Command::new(python)
-        .arg(root().join("scripts/peer_ibis.py"))
-        .arg(path)
-        .status()
-        .expect("peer reader starts");
-    assert!(status.success());
-}
-
-#[test]
 fn garbled_cached_result_stops_the_configuration() {
-    eprintln!("real: a garbled result in a cached run stops strong_fast and leaves build/ibis empty");
+    eprintln!("real: a garbled result in a cached run stops strong_fast, and its model alone is not written");
     let real = real();
     let project = std::env::temp_dir().join(format!("efferent-garbled-{}", std::process::id()));
     if project.exists() {
@@ -373,8 +379,8 @@ fn garbled_cached_result_stops_the_configuration() {
         std::fs::copy(root().join("tests/cases").join(file), project.join("tests/cases").join(file)).unwrap();
     }
 
-    // Copy the cache entries of the three sessions and garble one row of the tt sweep
-    for session in &real.sessions {
+    // Copy the cache entries of the sample's sessions and garble one row of strong_fast's tt sweep
+    for session in &real.all {
         let from = real.options.cache.join(&session.outcome.key);
         let to = project.join("build/cache").join(&session.outcome.key);
         std::fs::create_dir_all(&to).unwrap();
@@ -382,7 +388,7 @@ fn garbled_cached_result_stops_the_configuration() {
             let entry = entry.unwrap();
             std::fs::copy(entry.path(), to.join(entry.file_name())).unwrap();
         }
-        if session.corner == "tt" {
+        if session.configuration == CONFIGURATION && session.corner == "tt" {
             let path = to.join("sweep_low.txt");
             let text = std::fs::read_to_string(&path).unwrap();
             let mut lines: Vec<String> = text.lines().map(str::to_string).collect();
@@ -401,7 +407,9 @@ fn garbled_cached_result_stops_the_configuration() {
     assert!(message.contains("reused from the cache"), "the runs were not taken from the cache");
     assert!(message.contains("sweep_low.txt:41"), "the error does not name the file and line");
     let ibis = project.join("build/ibis");
-    assert!(!ibis.exists() || std::fs::read_dir(&ibis).unwrap().count() == 0);
+    assert!(!ibis.join("strong_fast.ibs").exists());
+    let manifest = std::fs::read_to_string(ibis.join("run.toml")).unwrap();
+    assert!(!manifest.contains("strong_fast") && manifest.contains("input_only"), "{}", manifest);
 }
 
 #[test]
@@ -419,4 +427,159 @@ fn push_pull_without_its_ground_fixture_is_refused() {
         Err(error) => format!("{:#}", error),
     };
     assert!(error.contains("gnd"), "{}", error);
+}
+
+#[test]
+fn every_configuration_keeps_its_limits() {
+    eprintln!("real: every model of the CI sample ends its waveforms within 2% and splits its clamps within 1%");
+    for (name, written) in &real().models {
+        let figures = &written.figures;
+        eprintln!("  {}: worst endpoint {:.3}%, clamp split {:?}", name, figures.worst_endpoint(), figures.clamp_split_pct);
+        assert!(figures.worst_endpoint() <= ENDPOINT_LIMIT_PCT, "{}", name);
+        assert!(figures.worst_clamp_split() <= CLAMP_SPLIT_LIMIT_PCT, "{}", name);
+        let model = &written.file.model;
+        for table in [&model.pulldown, &model.pullup, &model.gnd_clamp, &model.power_clamp, &model.rail_current].into_iter().flatten() {
+            assert!(table.v.len() <= 100 && table.v.len() >= 2, "{}", name);
+        }
+        assert!(model.rising.iter().chain(model.falling.iter()).all(|waveform| waveform.t.len() <= 100), "{}", name);
+    }
+    for session in &real().all {
+        let bound = 1e-6 + 1e-6 * session.run.largest_current;
+        assert!(session.run.balance < bound, "{}/{}: balance {} A", session.configuration, session.corner, session.run.balance);
+    }
+}
+
+#[test]
+fn open_drain_model_has_no_pullup_and_no_ground_waveform() {
+    eprintln!("real: open_drain_low has [Pulldown] and both clamps, no [Pullup], and waveforms into 50 ohm to Vcc only");
+    let written = model("open_drain_low");
+    let model = &written.file.model;
+    assert_eq!(model.model_type, "I/O_open_drain");
+    assert!(model.pullup.is_none() && model.pulldown.is_some() && model.gnd_clamp.is_some() && model.power_clamp.is_some());
+    let vcc: Vec<f64> = ["tt", "ss", "ff"].iter().map(|corner| real().case.corner(corner).unwrap().vddio).collect();
+    for waveforms in [&model.rising, &model.falling] {
+        assert_eq!(waveforms.len(), 1);
+        assert_eq!(vec![waveforms[0].v_fixture.typ, waveforms[0].v_fixture.min, waveforms[0].v_fixture.max], vcc);
+    }
+    let text = std::fs::read_to_string(&written.path).unwrap();
+    assert!(!text.contains("[Pullup]"));
+    let fixtures: Vec<&str> = text.lines().filter(|line| line.starts_with("V_fixture ")).collect();
+    assert_eq!(fixtures.len(), 2, "{:?}", fixtures);
+    assert!(fixtures.iter().all(|line| !line.contains(" 0.000")), "{:?}", fixtures);
+    assert!(model.ramp.is_some());
+}
+
+#[test]
+fn open_drain_released_edge_rises_to_vcc() {
+    eprintln!("real: the released open-drain pad settles at the clamps' load-line level, within 1 mV of Vcc");
+    for corner in ["tt", "ss", "ff"] {
+        let run = &session_of("open_drain_low", corner).run;
+        let fixture = &run.fixtures[0];
+        eprintln!("  {}: low {:.4} V, released {:.5} V, Vcc {} V, settled after {:.3e} s", corner, fixture.rising.v_start, fixture.rising.v_final, run.corner.vddio, fixture.rising.settle);
+        assert!((fixture.rising.v_final - run.corner.vddio).abs() < 1e-3);
+        assert!(fixture.rising.v_start < 0.5 * run.corner.vddio);
+    }
+}
+
+fn operating_point_of(configuration: &str, corner: &str, name: &str, pad: f64, data_level: f64, enable_level: f64) -> f64 {
+    let real = real();
+    let case = &real.case;
+    let corner = case.corner(corner).unwrap();
+    let models = Models::Kit { library: case.models_path().unwrap() };
+    let deck = deck::operating_point(case, case.configuration(configuration).unwrap(), corner, &models, &real.netlist.path, &real.pinout, pad, data_level, enable_level, "op.txt").unwrap();
+    let folder = root().join("target/real/op").join(configuration).join(&corner.name).join(name);
+    let job = Job { name: format!("op/{}/{}/{}", configuration, corner.name, name), folder, deck, outputs: vec!["op.txt".into()] };
+    let outcome = ngspice::run_all(&[job], 1, &real.options.cache).unwrap().remove(0).unwrap();
+    let data = parse::read_wrdata(&outcome.folder.join("op.txt")).unwrap();
+    into_buffer(data.column("i(vpad)").unwrap()[0])
+}
+
+#[test]
+fn open_drain_pulldown_matches_an_operating_point() {
+    eprintln!("real: one open_drain_low [Pulldown] entry against operating points at tt");
+    let corner = real().case.corner("tt").unwrap().clone();
+    let pad = 1.0;
+    let low = operating_point_of("open_drain_low", "tt", "low", pad, 0.0, 0.0);
+    let hiz = operating_point_of("open_drain_low", "tt", "hiz", pad, 0.0, corner.vccd);
+    let pulldown = model("open_drain_low").file.model.pulldown.clone().unwrap();
+    let table = table::interp(&pulldown.v, &pulldown.typ, pad);
+    eprintln!("  [Pulldown] at {} V: op {:.6e} A, table {:.6e} A", pad, low - hiz, table);
+    assert!(table > 1e-3);
+    assert!(((low - hiz) - table).abs() < 0.01 * table);
+}
+
+#[test]
+fn weak_pullup_resistance_by_hand_from_its_table() {
+    eprintln!("real: the weak pull-up's resistance, by hand from two rows of the written [Pullup], against the report and the pin check");
+    let written = model("weak_pullup");
+    let pullup = written.file.model.pullup.clone().unwrap();
+    for (corner, column) in [("tt", &pullup.typ), ("ss", &pullup.min), ("ff", &pullup.max)] {
+        let run = &session_of("weak_pullup", corner).run;
+        let vcc = run.corner.vddio;
+
+        // Rows on either side of Vcc - Vout = Vcc, that is the pad at 0 V
+        let above = pullup.v.iter().position(|v| *v >= vcc).unwrap();
+        let (v1, v2, i1, i2) = (pullup.v[above - 1], pullup.v[above], column[above - 1], column[above]);
+        let current = i1 + (vcc - v1) / (v2 - v1) * (i2 - i1);
+        let by_hand = vcc / -current;
+        let reported = characterise::pullup_resistance(&run.tables).unwrap();
+        let pins = run.pins.pullup.resistance;
+        eprintln!("  {}: rows {:.4} V {:.4e} A and {:.4} V {:.4e} A give {:.1} ohm; report {:.1} ohm; pin check {:.1} ohm", corner, v1, i1, v2, i2, by_hand, reported, pins);
+        assert!((by_hand - reported).abs() < 0.01 * reported);
+        assert!((pins - reported).abs() < 0.02 * reported);
+        assert!(reported > characterise::STRONG_RESISTANCE);
+    }
+}
+
+#[test]
+fn input_only_model_is_an_input() {
+    eprintln!("real: input_only has Model_type Input, both clamps, the rail current, thresholds and no driver table or waveform");
+    let model = &model("input_only").file.model;
+    assert_eq!(model.model_type, "Input");
+    assert!(model.pulldown.is_none() && model.pullup.is_none() && model.ramp.is_none());
+    assert!(model.rising.is_empty() && model.falling.is_empty());
+    assert!(model.gnd_clamp.is_some() && model.power_clamp.is_some() && model.rail_current.is_some());
+    let (vinl, vinh) = (model.vinl.unwrap(), model.vinh.unwrap());
+    assert!(vinl < vinh, "Vinl {} and Vinh {}", vinl, vinh);
+}
+
+#[test]
+fn input_thresholds_match_a_dc_sweep() {
+    eprintln!("real: input_only thresholds at tt from the pad ramps against dc sweeps up and down");
+    let real = real();
+    let case = &real.case;
+    let corner = case.corner("tt").unwrap();
+    let configuration = case.configuration("input_only").unwrap();
+    let models = Models::Kit { library: case.models_path().unwrap() };
+    let run = &session_of("input_only", "tt").run;
+    let level = corner.vccd / 2.0;
+    let mut found = Vec::new();
+    for (name, start, stop, step) in [("up", 1.0, 2.3, 0.005), ("down", 2.3, 1.0, -0.005)] {
+        let deck = deck::input_sweep_session(case, configuration, corner, &models, &real.netlist.path, &real.pinout, start, stop, step, "input.txt").unwrap();
+        let folder = root().join("target/real/input").join(name);
+        let job = Job { name: format!("input/{}", name), folder, deck, outputs: vec!["input.txt".into()] };
+        let outcome = ngspice::run_all(&[job], 1, &real.options.cache).unwrap().remove(0).unwrap();
+        let data = parse::read_wrdata(&outcome.folder.join("input.txt")).unwrap();
+        let pad = data.column("v(pad)").unwrap();
+        let input = data.column(&format!("v({})", real.pinout.input_node().unwrap())).unwrap();
+        assert!((pad[0] - start).abs() < 1e-6 && (pad[pad.len() - 1] - stop).abs() < 1e-6, "the sweep runs from {} to {}", pad[0], pad[pad.len() - 1]);
+        let index = (1..pad.len()).find(|&index| (input[index - 1] - level) * (input[index] - level) <= 0.0).expect("IN crosses VCCD/2");
+        let share = (level - input[index - 1]) / (input[index] - input[index - 1]);
+        found.push(pad[index - 1] + share * (pad[index] - pad[index - 1]));
+    }
+    eprintln!(
+        "  rising: ramp {:.4} V, dc sweep {:.4} V; falling: ramp {:.4} V, dc sweep {:.4} V; hysteresis {:.4} V",
+        run.rising_threshold, found[0], run.falling_threshold, found[1], run.rising_threshold - run.falling_threshold
+    );
+    assert!((run.rising_threshold - found[0]).abs() < 0.015);
+    assert!((run.falling_threshold - found[1]).abs() < 0.015);
+}
+
+#[test]
+fn every_written_model_is_read_by_the_peer() {
+    eprintln!("real: ecdtools reads every model of the CI sample and agrees with the writer");
+    let python = std::env::var("PEER_PYTHON").expect("PEER_PYTHON must name the Python of the peer reader's venv");
+    let paths: Vec<&Path> = real().models.values().map(|written| written.path.as_path()).collect();
+    let status = std::process::Command::new(python).arg(root().join("scripts/peer_ibis.py")).args(&paths).status().expect("peer reader starts");
+    assert!(status.success());
 }

@@ -7,8 +7,8 @@ models = "$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice"
 package = "package.toml"
 
 # Configurations the main job characterises, and the fixed sample that CI runs
-characterise = ["strong_fast"]
-ci_sample = ["strong_fast"]
+characterise = ["strong_fast", "strong_slow", "weak_pullup", "open_drain_low", "input_only"]
+ci_sample = ["strong_fast", "weak_pullup", "open_drain_low", "input_only"]
 
 # Pin roles. VDDIO and ground are board rails made of several cell pins.
 [pins]
@@ -41,6 +41,9 @@ slow = 1
 oe_n = 0
 model_type = "I/O"
 class = "push-pull"
+# The slow pulldown settles about 335 ns after the edge at ss
+edge_max_step = 2e-9
+edge_window_steps = 250
 
 [[configuration]]
 name = "weak_pullup"
@@ -49,6 +52,8 @@ slow = 0
 oe_n = 0
 model_type = "I/O"
 class = "weak pull-up"
+edge_max_step = 2e-9
+edge_window_steps = 200
 
 [[configuration]]
 name = "open_drain_low"
