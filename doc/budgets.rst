@@ -6,65 +6,85 @@ Every figure below names the run that made it. Session and step times are wall t
 Characterisation session
 ------------------------
 
-Run: ``efferent-drive --build /tmp/measure run --sample tests/cases/gpiov2.toml`` on 20 December 2026, ngspice-45, empty cache, cache keys ``6ba16bb0`` (tt), ``b1bde829`` (ss) and ``32fb8b39`` (ff). The decks of that run differ from today's only in the wording of one comment. The three sessions ran at once, beside the two ngspice runs of ``scripts/probe_dc_mode.py``, so five of the eight cores were busy. The last column is the ff deck of the same run rerun alone on an idle machine.
+Run: ``efferent-drive --build /tmp/measure run tests/cases/gpiov2.toml`` on 20 December 2026 at commit 57a1904, ngspice-45, empty cache, all five configurations at three corners, eight sessions at a time on the 8 cores with nothing else running. Cache keys of the tt sessions: ``ba78f956`` (strong_fast), ``134b6a13`` (strong_slow), ``004e2215`` (weak_pullup), ``83e65c32`` (open_drain_low), ``15bc20b6`` (input_only). The whole run took 7 min 38 s.
 
-.. list-table::
+.. list-table:: Session wall time (s)
+   :header-rows: 1
+
+   * - configuration
+     - tt
+     - ss
+     - ff
+   * - strong_fast
+     - 182
+     - 209
+     - 328
+   * - strong_slow
+     - 170
+     - 190
+     - 310
+   * - weak_pullup
+     - 166
+     - 195
+     - 291
+   * - open_drain_low
+     - 142
+     - 160
+     - 236
+   * - input_only
+     - 69
+     - 76
+     - 120
+
+.. list-table:: Step times of strong_fast in the same run (s)
    :header-rows: 1
 
    * - step
-     - tt (s)
-     - ss (s)
-     - ff (s)
-     - ff alone (s)
+     - tt
+     - ss
+     - ff
    * - load models and netlist
-     - 13
-     - 12
-     - 12
-     - 11
-   * - output-low ``dc`` sweep (100 points)
-     - 8
+     - 15
      - 14
-     - 38
-     - 30
+     - 15
+   * - output-low ``dc`` sweep (100 points)
+     - 11
+     - 17
+     - 43
    * - output-high ``dc`` sweep
-     - 9
-     - 16
-     - 31
-     - 24
-   * - high-impedance ``dc`` sweep
      - 10
      - 13
-     - 31
-     - 21
+     - 35
+   * - high-impedance ``dc`` sweep
+     - 9
+     - 14
+     - 33
+   * - pin check (two operating points)
+     - 3
+     - 8
+     - 18
    * - edges into 50 ohm to ground (rising and falling)
-     - 42
-     - 44
-     - 49
-     - 45
-   * - edges into 50 ohm to Vcc (rising and falling)
-     - 45
-     - 44
-     - 52
+     - 46
      - 48
+     - 66
+   * - edges into 50 ohm to Vcc (rising and falling)
+     - 48
+     - 52
+     - 63
    * - C_comp (operating point and AC)
      - 2
      - 7
-     - 11
-     - 11
+     - 15
    * - thresholds (2 us ramps up and down)
-     - 27
-     - 24
-     - 27
-     - 21
-   * - whole session
-     - 155
-     - 173
-     - 250
-     - 211
+     - 38
+     - 33
+     - 39
 
-A push-pull session took at most 2.6 minutes of one core at tt and 2.9 at ss in the loaded run, and 3.5 at ff alone, within the budget of 4 core-minutes. Run beside four other ngspice processes, the ff session took 4.2 minutes of wall time. The ``dc`` sweeps are a sixth of a session at tt and a third at ff, where each sweep needs gmin stepping at its first three points. Raising ``itl2`` to 200, or ``itl1`` to 400 with it, made the first ff sweep slower in trial decks of 20 December 2026 (the ff session header with its three sweeps alone: 39 and 50 s, against 32 s with the defaults), so the iteration limits stay at ngspice's defaults.
+The step times of every session are in that run's ``report.md``. With all eight cores busy the ff sessions of the push-pull configurations took 5.2 to 5.5 minutes, over the budget of 4 core-minutes for one push-pull session. The same strong_fast ff deck without the pin check took 211 s alone on an idle machine (the previous run below), so most of the excess is the load of eight ngspice processes on eight cores, and the pin check adds 3 to 21 s. The CI sample (strong_fast, weak_pullup, open_drain_low and input_only) took 2174 s of session time in all, 36 core-minutes against the budget of 40. strong_slow's and weak_pullup's edges run 500 ns and 400 ns windows of 2 ns steps, and cost no more than strong_fast's 300 ns of 1 ns steps.
 
-The staircases that these sweeps replace took 48 to 71 s each (run of 19 December 2026, cache keys ``0e38de3e``, ``2349adbc``, ``f46f2114``), and whole sessions 283 s (tt), 304 s (ss) and 324 s (ff). In HSPICE mode a ``dc`` sweep took 71 to 84 s at tt, 252 to 335 s at ss and 511 to 744 s at ff (``scripts/probe_dc_mode.py``, runs of 20 December 2026, design review WR-1).
+The previous run, of strong_fast alone: ``efferent-drive --build /tmp/measure run --sample tests/cases/gpiov2.toml`` on 20 December 2026, cache keys ``6ba16bb0`` (tt), ``b1bde829`` (ss) and ``32fb8b39`` (ff), before the pin check. The three sessions took 155 s (tt), 173 s (ss) and 250 s (ff) beside two other ngspice runs, and the ff deck alone on an idle machine 211 s. Raising ``itl2`` to 200, or ``itl1`` to 400 with it, made the first ff sweep slower in trial decks of 20 December 2026 (the ff session header with its three sweeps alone: 39 and 50 s, against 32 s with the defaults), so the iteration limits stay at ngspice's defaults.
+
+The staircases that the ``dc`` sweeps replace took 48 to 71 s each (run of 19 December 2026, cache keys ``0e38de3e``, ``2349adbc``, ``f46f2114``), and whole sessions 283 s (tt), 304 s (ss) and 324 s (ff). In HSPICE mode a ``dc`` sweep took 71 to 84 s at tt, 252 to 335 s at ss and 511 to 744 s at ff (``scripts/probe_dc_mode.py``, runs of 20 December 2026, design review WR-1).
 
 Sign-off bench
 --------------
@@ -91,4 +111,4 @@ Run: ``efferent-drive measure-repair --scratch /tmp/repair-scratch`` on 19 Decem
 CI
 --
 
-The budget is 60 minutes on a 2-core machine. The CI time and its core count are given in the closing note of each change, because CI itself runs on a clean checkout. The CI sample is strong_fast at tt, ss and ff. The test command characterises it once (the runs land in ``build/cache``), the main job takes every run from the cache, and ``signoff run`` reruns the high-impedance sweep at each corner from signoff's own header and netlist, with the three corners at once.
+The budget is 60 minutes on a 2-core machine. The CI time and its core count are given in the closing note of each change, because CI itself runs on a clean checkout. The CI sample is strong_fast, weak_pullup, open_drain_low and input_only, each at tt, ss and ff. The test command characterises it once (the runs land in ``build/cache``), the main job takes every run from the cache, and ``signoff run`` reruns the high-impedance sweep of each of the four at each corner from signoff's own header and netlist, with the three corners at once.

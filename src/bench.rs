@@ -52,6 +52,14 @@ pub fn ports(path: &Path, cell: &str) -> Result<Vec<String>> {
     bail!("netlist {} defines no subcircuit {}", path.display(), cell)
 }
 
+/// The greatest of some figures; an empty list or a figure that is not a number fails.
+pub fn worst(values: &[f64]) -> Result<f64> {
+    if let Some(bad) = values.iter().find(|value| !value.is_finite()) {
+        bail!("a figure is {}", bad);
+    }
+    values.iter().copied().reduce(f64::max).context("there is no figure")
+}
+
 /// `efferent-drive bench`: the CI sample's models from the main job's runs, judged against fresh high-impedance sweeps at signoff's corner.
 pub fn run(case_path: &Path, options: &Options) -> Result<()> {
     let case = Case::load(case_path)?;
@@ -121,13 +129,13 @@ pub fn run(case_path: &Path, options: &Options) -> Result<()> {
         .iter()
         .position(|column| case.corner_of(*column).name == corner.name)
         .context("corner has no column")?;
-    let mut endpoint: f64 = 0.0;
-    let mut split: f64 = 0.0;
+    let mut endpoints = Vec::new();
+    let mut splits = Vec::new();
     for (configuration, fresh_sweeps) in chosen.iter().zip(&fresh) {
         let runs: Vec<_> = main.iter().filter(|session| &session.configuration == configuration).map(|session| session.run.clone()).collect();
         let ordered = characterise::columns(&case, configuration, &runs)?;
         let (file, figures) = characterise::model(&case, case.configuration(configuration)?, ordered, &package.columns(), Vec::new())?;
-        let this = figures.endpoint_pct.iter().map(|(_, values)| values[column]).fold(0.0, f64::max);
+        let these: Vec<f64> = figures.endpoint_pct.iter().map(|(_, values)| values[column]).collect();
         let gnd = file.model.gnd_clamp.as_ref().context("no [GND Clamp]")?;
         let power = file.model.power_clamp.as_ref().context("no [POWER Clamp]")?;
         let pick = |table: &ibis::IvTable| match column {
@@ -143,14 +151,17 @@ pub fn run(case_path: &Path, options: &Options) -> Result<()> {
             &fresh_sweeps.hiz,
             CURRENT_FLOOR,
         )?;
-        if figures.endpoint_pct.is_empty() {
+        if these.is_empty() {
             println!("* {} at {}: no waveforms (class {}), clamp split {:.4}%", configuration, corner.name, case.configuration(configuration)?.class, this_split);
         } else {
+            let this = worst(&these).with_context(|| format!("{} endpoint", configuration))?;
             println!("* {} at {}: endpoint {:.4}%, clamp split {:.4}%", configuration, corner.name, this, this_split);
         }
-        endpoint = endpoint.max(this);
-        split = split.max(this_split);
+        endpoints.extend(these);
+        splits.push(this_split);
     }
+    let endpoint = worst(&endpoints).context("no written model has a waveform, so the endpoint figure has nothing to judge")?;
+    let split = worst(&splits).context("clamp split")?;
     let left: Vec<&str> = case
         .configurations
         .iter()
@@ -162,4 +173,21 @@ pub fn run(case_path: &Path, options: &Options) -> Result<()> {
     println!("endpoint_pct = {:.4}", endpoint);
     println!("clamp_split_pct = {:.4}", split);
     Ok(())
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn worst_figure_in_every_order() {
+        eprintln!("bench: the worst figure wherever it stands; an empty list and a NaN fail");
+        for values in [[0.3, 0.1, 0.2], [0.1, 0.2, 0.3], [0.2, 0.3, 0.1]] {
+            assert_eq!(worst(&values).unwrap(), 0.3);
+        }
+        assert_eq!(worst(&[-0.5]).unwrap(), -0.5);
+        assert!(worst(&[]).is_err());
+        assert!(worst(&[0.1, f64::NAN, 0.2]).is_err());
+        assert!(worst(&[f64::INFINITY]).is_err());
+    }
 }

@@ -327,3 +327,45 @@ pub fn measure_repair(case_path: &Path, scratch: &Path, options: &Options) -> Re
     println!("  difference: {:.3e} A ({:.4}% of the current)", currents[0] - currents[1], 100.0 * (currents[0] - currents[1]).abs() / currents[1].abs());
     Ok(())
 }
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    fn folder(name: &str) -> PathBuf {
+        let folder = std::env::temp_dir().join(format!("efferent-manifest-{}-{}", name, std::process::id()));
+        if folder.exists() {
+            fs::remove_dir_all(&folder).unwrap();
+        }
+        fs::create_dir_all(&folder).unwrap();
+        folder
+    }
+
+    #[test]
+    fn manifest_lists_models_on_disk() {
+        let case = Case::load(&Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases/gpiov2.toml")).unwrap();
+        let names = vec!["weak_pullup".to_string(), "input_only".to_string()];
+
+        eprintln!("manifest: a list whose models are on disk reads back in order");
+        let good = folder("good");
+        write_manifest(&good, &case.path, &names).unwrap();
+        for name in &names {
+            fs::write(good.join(format!("{}.ibs", name)), "[IBIS Ver] 5.1\n").unwrap();
+        }
+        assert_eq!(read_manifest(&good, &case).unwrap().written, names);
+
+        eprintln!("manifest: a missing model, a missing list, an empty list, an unknown configuration and a garbled list fail");
+        fs::remove_file(good.join("input_only.ibs")).unwrap();
+        assert!(format!("{:#}", read_manifest(&good, &case).unwrap_err()).contains("input_only.ibs"));
+        let empty = folder("empty");
+        assert!(format!("{:#}", read_manifest(&empty, &case).unwrap_err()).contains("run the main job first"));
+        write_manifest(&empty, &case.path, &[]).unwrap();
+        assert!(format!("{:#}", read_manifest(&empty, &case).unwrap_err()).contains("no written model"));
+        let unknown = folder("unknown");
+        write_manifest(&unknown, &case.path, &["strong_medium".to_string()]).unwrap();
+        assert!(format!("{:#}", read_manifest(&unknown, &case).unwrap_err()).contains("strong_medium"));
+        let garbled = folder("garbled");
+        fs::write(garbled.join(MANIFEST), "case = \"tests/cases/gpiov2.toml\"\nwritten = [\"weak_pullup\"\n").unwrap();
+        assert!(format!("{:#}", read_manifest(&garbled, &case).unwrap_err()).contains(MANIFEST));
+    }
+}

@@ -368,7 +368,7 @@ fn later_steps_rerun_with_every_run_cached() {
 
 #[test]
 fn garbled_cached_result_stops_the_configuration() {
-    eprintln!("real: a garbled result in a cached run stops strong_fast, and its model alone is not written");
+    eprintln!("real: a garbled result in a cached run stops strong_fast, whose model of an earlier run is removed, and the others are written");
     let real = real();
     let project = std::env::temp_dir().join(format!("efferent-garbled-{}", std::process::id()));
     if project.exists() {
@@ -396,6 +396,9 @@ fn garbled_cached_result_stops_the_configuration() {
             std::fs::write(&path, lines.join("\n")).unwrap();
         }
     }
+    // A model of an earlier run must not outlive a refusal
+    std::fs::create_dir_all(project.join("build/ibis")).unwrap();
+    std::fs::write(project.join("build/ibis/strong_fast.ibs"), "[IBIS Ver] 5.1\n").unwrap();
     let output = std::process::Command::new(env!("CARGO_BIN_EXE_efferent-drive"))
         .args(["run", "--sample"])
         .current_dir(&project)
@@ -410,6 +413,7 @@ fn garbled_cached_result_stops_the_configuration() {
     assert!(!ibis.join("strong_fast.ibs").exists());
     let manifest = std::fs::read_to_string(ibis.join("run.toml")).unwrap();
     assert!(!manifest.contains("strong_fast") && manifest.contains("input_only"), "{}", manifest);
+    assert!(ibis.join("input_only.ibs").is_file() && ibis.join("open_drain_low.ibs").is_file());
 }
 
 #[test]
