@@ -89,7 +89,9 @@ The staircases that the ``dc`` sweeps replace took 48 to 71 s each (run of 19 De
 Sign-off bench
 --------------
 
-Run: ``signoff run signoff/efferent_drive.toml`` on 20 December 2026, 8 cores, after the main job had filled the cache. The bench takes the main job's sessions from the cache and reruns only the high-impedance sweep at signoff's corner, which took 14 s at tt, 19 s at ss and 38 s at ff, load included, with the three corners at once. The whole ``signoff run`` took 41 s.
+Run: ``.ci/run`` on a clean clone of commit c501d74, 20 December 2026, on 2 cores (``taskset -c 0,1``). The bench takes the main job's sessions of the four sample configurations from the cache and reruns only their high-impedance sweeps at signoff's corner, three corners at once, 12 ngspice runs in all on the two cores. A fresh sweep session took 26 to 32 s at tt, 16 to 39 s at ss and 37 to 43 s at ff, load included, and the bench's spec group took 140 s.
+
+The test command's characterisation of the CI sample in the same run took 138 to 332 s a session, two at a time on the two cores (strong_fast 138, 160 and 332 s at tt, ss and ff, weak_pullup 173, 210 and 278 s, open_drain_low 128, 145 and 222 s, input_only 67, 71 and 101 s).
 
 Netlist repair
 --------------

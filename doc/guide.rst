@@ -200,7 +200,7 @@ The kit's models are read in ngspice's HSPICE compatibility mode, and the deck l
 
 Between the input buffer's thresholds its supply current depends on the pad's history. The sweeps rise, so the rail current there is that of a rising pad, up to 1.9 mA more than on the falling branch at tt and 2.9 mA at ff (design review, WR-10). The I-V tables follow from the sweeps: [Pulldown] and [Pullup] are the driven sweeps less the disabled sweep, [Pullup] and [POWER Clamp] are tabled against Vcc minus Vout, and the disabled current is split at Vcc/2 between [GND Clamp] and [POWER Clamp]. The rail current, the VDDIO current of the disabled sweep that is not pad current, is written into the model as a commented table, because IBIS has no keyword for it.
 
-An edge must settle within 0.5% of its swing about the DC level that the corner's I-V tables give for its fixture, or the configuration fails. The three corners share one axis in each table of the model. Rows are picked where linear interpolation errs most, up to 100, and the report gives the worst reduction error of every table. [Ramp] takes 20% to 80% of the settled swing of the waveforms into 50 ohm (rising to ground, falling to Vcc). Vinh is the highest rising threshold and Vinl the lowest falling threshold over the three corners, and the report gives the hysteresis (rising less falling threshold) of each corner. C_comp is split into C_comp_power_clamp and C_comp_gnd_clamp by the terminal that returns the AC current, and, as the IBIS Quality Specification asks in section 5.1.1, the written min and max columns of the C_comp family hold the lowest and highest values.
+An edge must settle within 0.5% of its swing about the DC level that the corner's I-V tables give for its fixture, or the configuration fails. The three corners share one axis in each table of the model. Rows are picked where linear interpolation errs most, up to 100, and the report gives the worst reduction error of every table. [Ramp] takes 20% to 80% of the settled swing of the waveforms into 50 ohm (rising to ground, falling to Vcc). Vinh is the highest rising threshold and Vinl the lowest falling threshold over the three corners, and the report gives the hysteresis (rising less falling threshold) of each corner, 0.61 V at tt. On the 2 us ramps the thresholds lie close to those of ``dc`` sweeps of the pad in 5 mV steps: at tt the rising threshold was 1.9119 V against 1.9125 V and the falling one 1.3046 V against 1.3125 V (``input_thresholds_match_a_dc_sweep``, test run of 20 December 2026). C_comp is split into C_comp_power_clamp and C_comp_gnd_clamp by the terminal that returns the AC current, and, as the IBIS Quality Specification asks in section 5.1.1, the written min and max columns of the C_comp family hold the lowest and highest values.
 
 With OE_N high the drive-mode and slew pins make no measurable difference to C_comp. In the main job of 20 December 2026 the spread between configurations was below 0.2 aF at every corner.
 

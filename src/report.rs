@@ -175,9 +175,14 @@ pub fn write(
             )?;
         }
 
+        let mine: Vec<&Session> = sessions.iter().filter(|session| session.configuration == model.configuration).collect();
+        if mine.iter().all(|session| session.run.fixtures.is_empty()) {
+            writeln!(text, "\nNo waveforms: class {} has no driver.", case.configuration(&model.configuration)?.class)?;
+            continue;
+        }
         writeln!(text, "\n| corner | fixture | edge | DC start | DC final | settled after |")?;
         writeln!(text, "|---|---|---|---|---|---|")?;
-        for session in sessions.iter().filter(|session| session.configuration == model.configuration) {
+        for session in mine {
             for fixture in &session.run.fixtures {
                 for (name, edge) in [("rising", &fixture.rising), ("falling", &fixture.falling)] {
                     writeln!(

@@ -240,17 +240,7 @@ fn ramp_matches_a_hand_calculation() {
 }
 
 fn operating_point(corner: &str, name: &str, pad: f64, data_level: f64, enable_level: f64) -> f64 {
-    let real = real();
-    let case = &real.case;
-    let corner = case.corner(corner).unwrap();
-    let configuration = case.configuration(CONFIGURATION).unwrap();
-    let models = Models::Kit { library: case.models_path().unwrap() };
-    let deck = deck::operating_point(case, configuration, corner, &models, &real.netlist.path, &real.pinout, pad, data_level, enable_level, "op.txt").unwrap();
-    let folder = root().join("target/real/op").join(&corner.name).join(name);
-    let job = Job { name: format!("op/{}/{}", corner.name, name), folder, deck, outputs: vec!["op.txt".into()] };
-    let outcome = ngspice::run_all(&[job], 1, &real.options.cache).unwrap().remove(0).unwrap();
-    let data = parse::read_wrdata(&outcome.folder.join("op.txt")).unwrap();
-    into_buffer(data.column("i(vpad)").unwrap()[0])
+    operating_point_of(CONFIGURATION, corner, name, pad, data_level, enable_level)
 }
 
 #[test]
