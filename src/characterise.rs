@@ -486,6 +486,8 @@ pub struct Figures {
     pub endpoint_pct: Vec<(String, [f64; 3])>,
     pub iv_reduction_pct: Vec<(String, [f64; 3])>,
     pub waveform_reduction_pct: Vec<(String, [f64; 3])>,
+    /// (waveform, column) worst reduction error of its [Composite Current].
+    pub composite_reduction_pct: Vec<(String, [f64; 3])>,
 }
 
 impl Figures {
@@ -640,7 +642,9 @@ pub fn model(case: &Case, configuration: &Configuration, runs: [&CornerRun; 3], 
                 .collect();
             let t_end = edges.iter().map(|edge| edge.settle).fold(0.0, f64::max);
             let swings = [edges[0].swing(), edges[1].swing(), edges[2].swing()];
-            let reduced = waveform::reduce([&edges[0].edge, &edges[1].edge, &edges[2].edge], t_end, swings, MAX_ROWS)?;
+            let currents = [edges[0].vddio.as_slice(), edges[1].vddio.as_slice(), edges[2].vddio.as_slice()];
+            let both = waveform::reduce_with_current([&edges[0].edge, &edges[1].edge, &edges[2].edge], currents, t_end, swings, MAX_ROWS)?;
+            let reduced = &both.voltage;
             let label = format!("{} into {} ohm to {}", if rising_edge { "[Rising Waveform]" } else { "[Falling Waveform]" }, fixture.r, fixture.name);
 
             // Last point against the DC level of the written I-V tables
@@ -653,7 +657,8 @@ pub fn model(case: &Case, configuration: &Configuration, runs: [&CornerRun; 3], 
                 endpoint[column] = waveform::endpoint_error_pct(&reduced.t, &reduced.columns[column], target, swings[column]);
             }
             figures.endpoint_pct.push((label.clone(), endpoint));
-            figures.waveform_reduction_pct.push((label, reduced.worst_pct));
+            figures.waveform_reduction_pct.push((label.clone(), reduced.worst_pct));
+            figures.composite_reduction_pct.push((label, both.current_worst_pct));
             let table = ibis::Waveform {
                 r_fixture: fixture.r,
                 v_fixture,
@@ -661,6 +666,7 @@ pub fn model(case: &Case, configuration: &Configuration, runs: [&CornerRun; 3], 
                 typ: reduced.columns[0].clone(),
                 min: reduced.columns[1].clone(),
                 max: reduced.columns[2].clone(),
+                composite: Some(ibis::Current { typ: both.current[0].clone(), min: both.current[1].clone(), max: both.current[2].clone() }),
             };
             if rising_edge {
                 rising.push(table);
@@ -715,6 +721,7 @@ pub fn model(case: &Case, configuration: &Configuration, runs: [&CornerRun; 3], 
         gnd_clamp: Some(iv_table(&gnd_clamp)),
         power_clamp: Some(iv_table(&power_clamp)),
         rail_current: rail.as_ref().map(iv_table),
+        pad_charge: None,
         ramp,
         rising,
         falling,
@@ -805,6 +812,7 @@ mod tests {
             endpoint_pct: vec![("a".into(), [0.1, 0.1, 0.1]), ("b".into(), endpoint)],
             iv_reduction_pct: Vec::new(),
             waveform_reduction_pct: Vec::new(),
+            composite_reduction_pct: Vec::new(),
         }
     }
 

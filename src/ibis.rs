@@ -29,6 +29,14 @@ pub struct IvTable {
     pub max: Vec<f64>,
 }
 
+/// VDDIO terminal current on a waveform's time points, positive into the buffer.
+#[derive(Clone, Debug)]
+pub struct Current {
+    pub typ: Vec<f64>,
+    pub min: Vec<f64>,
+    pub max: Vec<f64>,
+}
+
 #[derive(Clone, Debug)]
 pub struct Waveform {
     pub r_fixture: f64,
@@ -37,6 +45,15 @@ pub struct Waveform {
     pub typ: Vec<f64>,
     pub min: Vec<f64>,
     pub max: Vec<f64>,
+    /// Written as the [Composite Current] that follows the waveform.
+    pub composite: Option<Current>,
+}
+
+/// Charge that the pad draws from VDDIO and from ground against pad voltage, per corner, in coulombs.
+#[derive(Clone, Debug)]
+pub struct PadCharge {
+    pub vddio: IvTable,
+    pub ground: IvTable,
 }
 
 #[derive(Clone, Debug)]
@@ -74,6 +91,8 @@ pub struct Model {
     pub power_clamp: Option<IvTable>,
     /// Written as comment lines after the clamps, for the playback subcircuit.
     pub rail_current: Option<IvTable>,
+    /// Written as comment lines after the rail current, for the playback subcircuit.
+    pub pad_charge: Option<PadCharge>,
     pub ramp: Option<Ramp>,
     pub rising: Vec<Waveform>,
     pub falling: Vec<Waveform>,
@@ -107,7 +126,8 @@ pub struct File {
     pub model: Model,
 }
 
-const IBIS_VERSION: &str = "5.1";
+// [Composite Current] came with IBIS 6.0
+const IBIS_VERSION: &str = "6.0";
 const MAX_ROWS: usize = 100;
 const MAX_WAVEFORMS: usize = 100;
 const C_COMP_SPLIT_LIMIT: f64 = 0.005;
@@ -119,6 +139,8 @@ const MAX_SIGNAL_NAME_LENGTH: usize = 40;
 const MAX_PIN_NAME_LENGTH: usize = 5;
 const COLUMN_NAMES: [&str; 3] = ["typ", "min", "max"];
 const RAIL_CURRENT_MARKER: &str = "| [Rail Current]";
+const PAD_CHARGE_VDDIO_MARKER: &str = "| [Pad Charge VDDIO]";
+const PAD_CHARGE_GND_MARKER: &str = "| [Pad Charge GND]";
 
 static TEMPORARY_COUNTER: AtomicUsize = AtomicUsize::new(0);
 
@@ -388,7 +410,16 @@ fn check_waveform(model: &str, keyword: &str, index: usize, waveform: &Waveform)
         "time",
         &waveform.t,
         [&waveform.typ, &waveform.min, &waveform.max],
-    )
+    )?;
+    if let Some(current) = &waveform.composite {
+        check_table(
+            &format!("{context} [Composite Current]"),
+            "time",
+            &waveform.t,
+            [&current.typ, &current.min, &current.max],
+        )?;
+    }
+    Ok(())
 }
 
 fn check_split(context: &str, total: Tmm, power: Option<Tmm>, gnd: Option<Tmm>) -> Result<()> {
@@ -542,6 +573,10 @@ fn check_model(model: &Model) -> Result<()> {
     }
     if let Some(table) = &model.rail_current {
         check_iv(name, "rail current", table)?;
+    }
+    if let Some(charge) = &model.pad_charge {
+        check_iv(name, "pad charge to VDDIO", &charge.vddio)?;
+        check_iv(name, "pad charge to ground", &charge.ground)?;
     }
 
     // Check the ramp
@@ -738,8 +773,21 @@ fn push_rail_current(lines: &mut Vec<String>, table: &IvTable) {
     lines.push("| IBIS has no keyword for the rail current, so its table is kept as".to_string());
     lines.push("| comment lines. The playback subcircuit reads it.".to_string());
     lines.push("|".to_string());
-    lines.push(RAIL_CURRENT_MARKER.to_string());
-    lines.push(column_header("voltage", "I"));
+    push_comment_table(lines, RAIL_CURRENT_MARKER, "I", table);
+}
+
+fn push_pad_charge(lines: &mut Vec<String>, charge: &PadCharge) {
+    lines.push("| IBIS has no keyword for the charge that the pad draws from VDDIO and".to_string());
+    lines.push("| from ground, so each corner's charge is kept as comment lines. The".to_string());
+    lines.push("| playback subcircuit reads them.".to_string());
+    lines.push("|".to_string());
+    push_comment_table(lines, PAD_CHARGE_VDDIO_MARKER, "Q", &charge.vddio);
+    push_comment_table(lines, PAD_CHARGE_GND_MARKER, "Q", &charge.ground);
+}
+
+fn push_comment_table(lines: &mut Vec<String>, marker: &str, quantity: &str, table: &IvTable) {
+    lines.push(marker.to_string());
+    lines.push(column_header("voltage", quantity));
     for row in 0..table.v.len() {
         lines.push(table_row(
             "|",
@@ -800,6 +848,14 @@ fn push_waveform(lines: &mut Vec<String>, keyword: &str, waveform: &Waveform) {
         ));
     }
     lines.push("|".to_string());
+    if let Some(current) = &waveform.composite {
+        lines.push("[Composite Current]".to_string());
+        lines.push(column_header("time", "I"));
+        for row in 0..waveform.t.len() {
+            lines.push(table_row(" ", waveform.t[row], current.typ[row], current.min[row], current.max[row]));
+        }
+        lines.push("|".to_string());
+    }
 }
 
 pub fn render(file: &File) -> Result<String> {
@@ -880,6 +936,9 @@ pub fn render(file: &File) -> Result<String> {
     }
     if let Some(table) = &model.rail_current {
         push_rail_current(&mut lines, table);
+    }
+    if let Some(charge) = &model.pad_charge {
+        push_pad_charge(&mut lines, charge);
     }
 
     // Write the transition data
@@ -989,6 +1048,13 @@ fn waveform_values(waveform: &Waveform) -> Value {
     entry.insert("typ".into(), floats(&waveform.typ));
     entry.insert("min".into(), floats(&waveform.min));
     entry.insert("max".into(), floats(&waveform.max));
+    if let Some(current) = &waveform.composite {
+        let mut composite = Table::new();
+        composite.insert("typ".into(), floats(&current.typ));
+        composite.insert("min".into(), floats(&current.min));
+        composite.insert("max".into(), floats(&current.max));
+        entry.insert("composite_current".into(), Value::Table(composite));
+    }
     Value::Table(entry)
 }
 
@@ -1058,6 +1124,10 @@ fn values(file: &File) -> Table {
             "rail_current".into(),
             Value::Table(iv_values("rail current", table)),
         );
+    }
+    if let Some(charge) = &model.pad_charge {
+        root.insert("pad_charge_vddio".into(), Value::Table(iv_values("pad charge to VDDIO", &charge.vddio)));
+        root.insert("pad_charge_ground".into(), Value::Table(iv_values("pad charge to ground", &charge.ground)));
     }
     if let Some(ramp) = &model.ramp {
         let mut entry = Table::new();
@@ -1132,12 +1202,17 @@ mod tests {
                 })
                 .collect()
         };
+        let current = |corner: usize| -> Vec<f64> {
+            let tau = 0.4e-9 / SCALE[corner];
+            t.iter().map(|&time| 1e-3 * SCALE[corner] + 0.02 * (time / tau) * (-time / tau).exp()).collect()
+        };
         Waveform {
             r_fixture: 50.0,
             v_fixture,
             typ: column(0),
             min: column(1),
             max: column(2),
+            composite: Some(Current { typ: current(0), min: current(1), max: current(2) }),
             t,
         }
     }
@@ -1175,6 +1250,10 @@ mod tests {
             rail_current: Some(iv(axis, |v, c| {
                 1.2e-3 * SCALE[c] + 1e-4 * v * (c as f64 + 1.0)
             })),
+            pad_charge: Some(PadCharge {
+                vddio: iv(sweep(13, 0.0, 3.6), |v, c| 0.4e-12 * SCALE[c] * v),
+                ground: iv(sweep(13, 0.0, 3.6), |v, c| 0.2e-12 * SCALE[c] * v + 1e-14 * v * v),
+            }),
             ramp: Some(Ramp {
                 dv_rise: tmm(1.08, 0.972, 1.188),
                 dt_rise: tmm(350e-12, 480e-12, 260e-12),
@@ -1308,7 +1387,7 @@ mod tests {
                 line.len()
             );
         }
-        assert!(text.starts_with("[IBIS Ver] 5.1\n"));
+        assert!(text.starts_with("[IBIS Ver] 6.0\n"));
         assert!(text.ends_with("[End]\n"));
         assert!(!text.contains("[Date]"));
         assert_eq!(

@@ -9,6 +9,8 @@ pub mod job;
 pub mod netlist;
 pub mod ngspice;
 pub mod parse;
+pub mod playback;
+pub mod reader;
 pub mod report;
 pub mod table;
 pub mod terminal;

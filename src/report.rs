@@ -151,6 +151,9 @@ pub fn write(
         for (name, values) in &figures.waveform_reduction_pct {
             row(&mut text, &format!("reduction error, {} (% of swing)", name), *values)?;
         }
+        for (name, values) in &figures.composite_reduction_pct {
+            row(&mut text, &format!("reduction error, [Composite Current] after {} (% of its largest current, floor 0.1 mA)", name), *values)?;
+        }
 
         writeln!(text, "\n| corner | C_comp | to VDDIO | to ground | rising threshold | falling threshold | hysteresis | pull-up resistance from [Pullup] at 0 V | worst current balance |")?;
         writeln!(text, "|---|---|---|---|---|---|---|---|---|")?;

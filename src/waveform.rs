@@ -57,7 +57,25 @@ pub struct Reduced {
     pub worst_pct: [f64; 3],
 }
 
+/// A reduced waveform with the VDDIO current on the same rows.
+#[derive(Clone, Debug)]
+pub struct ReducedWithCurrent {
+    pub voltage: Reduced,
+    pub current: [Vec<f64>; 3],
+    /// Worst reduction error of each current column, in percent of that column's largest magnitude (floor 0.1 mA).
+    pub current_worst_pct: [f64; 3],
+}
+
 pub fn reduce(edges: [&Edge; 3], t_end: f64, swings: [f64; 3], max_rows: usize) -> Result<Reduced> {
+    Ok(reduce_tracks(edges, None, t_end, swings, max_rows)?.voltage)
+}
+
+/// Reduce three corners' edges and their VDDIO currents to one set of rows, picked where either errs most.
+pub fn reduce_with_current(edges: [&Edge; 3], currents: [&[f64]; 3], t_end: f64, swings: [f64; 3], max_rows: usize) -> Result<ReducedWithCurrent> {
+    reduce_tracks(edges, Some(currents), t_end, swings, max_rows)
+}
+
+fn reduce_tracks(edges: [&Edge; 3], currents: Option<[&[f64]; 3]>, t_end: f64, swings: [f64; 3], max_rows: usize) -> Result<ReducedWithCurrent> {
     if !(t_end.is_finite() && t_end > 0.0) {
         bail!("waveform reduction: t_end = {t_end} must be a positive time");
     }
@@ -121,8 +139,43 @@ pub fn reduce(edges: [&Edge; 3], t_end: f64, swings: [f64; 3], max_rows: usize) 
         })
         .collect();
 
-    let (t, columns, worst_pct) = select_rows(&candidates.x, &candidates.ends, &tracks, max_rows).picked(&candidates.x, &tracks);
-    Ok(Reduced { t, columns, worst_pct })
+    // Current tracks in percent of each column's largest magnitude
+    let mut tracks = tracks;
+    if let Some(currents) = currents {
+        for (index, ((edge, indices), groups)) in edges.iter().zip(&inside).zip(&candidates.groups).enumerate() {
+            let current = currents[index];
+            if current.len() != edge.t.len() {
+                bail!("waveform column {index}: {} current samples for {} time points", current.len(), edge.t.len());
+            }
+            if let Some(bad) = current.iter().find(|value| !value.is_finite()) {
+                bail!("waveform column {index}: a current sample is {bad}");
+            }
+            let scale = indices.iter().map(|&sample| current[sample].abs()).fold(crate::table::CURRENT_FLOOR, f64::max);
+            tracks.push(Track {
+                values: candidates.x.iter().map(|&t| interp(&edge.t, current, t)).collect(),
+                samples: indices
+                    .iter()
+                    .zip(groups)
+                    .map(|(&sample, &candidate)| Sample { candidate, x: edge.t[sample], y: current[sample], scale })
+                    .collect(),
+            });
+        }
+    }
+
+    let selection = select_rows(&candidates.x, &candidates.ends, &tracks, max_rows);
+    let (t, columns, worst_pct) = selection.picked(&candidates.x, &tracks);
+    let current_column = |index: usize| -> Vec<f64> {
+        match tracks.get(3 + index) {
+            Some(track) => selection.rows.iter().map(|&row| track.values[row]).collect(),
+            None => Vec::new(),
+        }
+    };
+    let current_worst = |index: usize| selection.worst_pct.get(3 + index).copied().unwrap_or(0.0);
+    Ok(ReducedWithCurrent {
+        voltage: Reduced { t, columns, worst_pct },
+        current: [current_column(0), current_column(1), current_column(2)],
+        current_worst_pct: [current_worst(0), current_worst(1), current_worst(2)],
+    })
 }
 
 pub struct Ramp {
