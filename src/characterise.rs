@@ -21,6 +21,8 @@ pub const ENDPOINT_LIMIT_PCT: f64 = 2.0;
 pub const CLAMP_SPLIT_LIMIT_PCT: f64 = 1.0;
 /// Rows of every written table.
 pub const MAX_ROWS: usize = 100;
+/// Charge below which a reduction error is taken relative to this value, in coulombs.
+pub const CHARGE_FLOOR: f64 = 1e-15;
 
 /// One edge of one fixture at one corner.
 #[derive(Debug, Clone)]
@@ -64,6 +66,61 @@ impl Capacitance {
             );
         }
         Ok(Capacitance { total, power, ground })
+    }
+}
+
+/// Capacitance of the pad and its terminal shares from one AC point.
+fn ac_capacitance(data: &Data, frequency: f64, pinout: &Pinout) -> Result<Capacitance> {
+    let omega = 2.0 * std::f64::consts::PI * frequency;
+    let imaginary = |name: &str| -> Result<f64> {
+        let (_, imag) = data.complex(name)?;
+        imag.first().copied().with_context(|| format!("{} holds no AC point", data.path.display()))
+    };
+    let pad = into_buffer(imaginary("i(vpad)")?) / omega;
+    let mut power = 0.0;
+    let mut ground = 0.0;
+    for (source, role) in pinout.sources() {
+        let share = -into_buffer(imaginary(&format!("i({})", source))?) / omega;
+        match role {
+            deck::Role::Vddio => power += share,
+            _ => ground += share,
+        }
+    }
+    Capacitance::closed(pad, power, ground)
+}
+
+/// Charge that the pad draws from VDDIO and from ground, from 0 V up, with the capacitance it was integrated from.
+#[derive(Debug, Clone)]
+pub struct PadCharge {
+    pub v: Vec<f64>,
+    pub capacitance: Vec<Capacitance>,
+    pub vddio: Vec<f64>,
+    pub ground: Vec<f64>,
+}
+
+impl PadCharge {
+    /// Integrate the terminal shares over pad voltage by the trapezoid rule, from the first bias at 0 V.
+    pub fn integrate(points: &[(f64, Capacitance)]) -> Result<PadCharge> {
+        if points.len() < 2 {
+            bail!("the pad charge needs at least two biases, not {}", points.len());
+        }
+        if points[0].0 != 0.0 {
+            bail!("the pad charge starts at {} V, not at 0 V", points[0].0);
+        }
+        let mut charge = PadCharge { v: vec![0.0], capacitance: vec![points[0].1], vddio: vec![0.0], ground: vec![0.0] };
+        for pair in points.windows(2) {
+            let ((v0, c0), (v1, c1)) = (pair[0], pair[1]);
+            if !(v1 > v0) {
+                bail!("pad charge biases must rise: {} V follows {} V", v1, v0);
+            }
+            let vddio = charge.vddio[charge.vddio.len() - 1] + 0.5 * (c0.power + c1.power) * (v1 - v0);
+            let ground = charge.ground[charge.ground.len() - 1] + 0.5 * (c0.ground + c1.ground) * (v1 - v0);
+            charge.v.push(v1);
+            charge.capacitance.push(c1);
+            charge.vddio.push(vddio);
+            charge.ground.push(ground);
+        }
+        Ok(charge)
     }
 }
 
@@ -181,6 +238,7 @@ pub struct CornerRun {
     pub pins: PinFigures,
     pub fixtures: Vec<FixtureRun>,
     pub capacitance: Capacitance,
+    pub charge: PadCharge,
     /// Pad voltage where IN rises and where it falls.
     pub rising_threshold: f64,
     pub falling_threshold: f64,
@@ -398,23 +456,15 @@ fn analyse_inner(class: Class, corner: &Corner, plan: &Plan, pinout: &Pinout, fo
     if (v_bias - vcc / 2.0).abs() > 1e-3 {
         bail!("the C_comp analysis ran with the pad at {} V, not at Vcc/2 = {} V", v_bias, vcc / 2.0);
     }
-    let data = read(folder, &plan.ccomp_file)?;
-    let omega = 2.0 * std::f64::consts::PI * plan.ccomp_frequency;
-    let imaginary = |name: &str| -> Result<f64> {
-        let (_, imag) = data.complex(name)?;
-        imag.first().copied().with_context(|| format!("{} holds no AC point", data.path.display()))
-    };
-    let pad = into_buffer(imaginary("i(vpad)")?) / omega;
-    let mut power = 0.0;
-    let mut ground = 0.0;
-    for (source, role) in pinout.sources() {
-        let share = -into_buffer(imaginary(&format!("i({})", source))?) / omega;
-        match role {
-            deck::Role::Vddio => power += share,
-            _ => ground += share,
-        }
+    let capacitance = ac_capacitance(&read(folder, &plan.ccomp_file)?, plan.ccomp_frequency, pinout)?;
+
+    // Pad charge, integrated from the capacitance at each bias
+    let mut charge = Vec::new();
+    for (v_bias, file) in &plan.charge {
+        let share = ac_capacitance(&read(folder, file)?, plan.ccomp_frequency, pinout).with_context(|| format!("pad charge at {} V", v_bias))?;
+        charge.push((*v_bias, share));
     }
-    let capacitance = Capacitance::closed(pad, power, ground)?;
+    let charge = PadCharge::integrate(&charge)?;
 
     // Input thresholds
     let data = read(folder, &plan.thresholds_file)?;
@@ -442,6 +492,7 @@ fn analyse_inner(class: Class, corner: &Corner, plan: &Plan, pinout: &Pinout, fo
         pins,
         fixtures,
         capacitance,
+        charge,
         rising_threshold,
         falling_threshold,
         balance,
@@ -465,6 +516,7 @@ fn step_times(log: &Path, plan: &Plan) -> Result<Vec<(String, f64)>> {
     names.push("pin check".to_string());
     names.extend(plan.fixtures.iter().map(|fixture| format!("edges into 50 ohm to {}", fixture.name)));
     names.push("C_comp".to_string());
+    names.extend(plan.charge.iter().map(|(v_bias, _)| format!("pad charge at {:.3} V", v_bias)));
     names.push("thresholds".to_string());
     if marks.len() != names.len() {
         bail!("{} holds {} elapsed-time lines for {} steps", log.display(), marks.len(), names.len());
@@ -700,6 +752,15 @@ pub fn model(case: &Case, configuration: &Configuration, runs: [&CornerRun; 3], 
         None
     };
 
+    // Pad charge of each corner on one axis
+    let mut charge_table = |get: &dyn Fn(&PadCharge) -> &Vec<f64>, name: &str| -> Result<ibis::IvTable> {
+        let curves: Vec<Curve> = runs.iter().map(|run| Curve::new(run.charge.v.clone(), get(&run.charge).clone())).collect::<Result<_>>()?;
+        let merged = table::merge([&curves[0], &curves[1], &curves[2]], MAX_ROWS, CHARGE_FLOOR).with_context(|| format!("configuration {} {}", configuration.name, name))?;
+        figures.iv_reduction_pct.push((name.to_string(), merged.worst_pct));
+        Ok(iv_table(&merged))
+    };
+    let pad_charge = ibis::PadCharge { vddio: charge_table(&|charge| &charge.vddio, "pad charge to VDDIO")?, ground: charge_table(&|charge| &charge.ground, "pad charge to ground")? };
+
     // Thresholds: the worst corner of each
     let (vinl, vinh) = worst_thresholds(runs.map(|run| run.rising_threshold), runs.map(|run| run.falling_threshold));
 
@@ -721,7 +782,7 @@ pub fn model(case: &Case, configuration: &Configuration, runs: [&CornerRun; 3], 
         gnd_clamp: Some(iv_table(&gnd_clamp)),
         power_clamp: Some(iv_table(&power_clamp)),
         rail_current: rail.as_ref().map(iv_table),
-        pad_charge: None,
+        pad_charge: Some(pad_charge),
         ramp,
         rising,
         falling,

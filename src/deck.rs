@@ -11,6 +11,9 @@ const SESSION: &str = include_str!("../decks/session.sp");
 const SWEEP: &str = include_str!("../decks/sweep.sp");
 const EDGES: &str = include_str!("../decks/edges.sp");
 const CCOMP: &str = include_str!("../decks/ccomp.sp");
+const CHARGE: &str = include_str!("../decks/charge.sp");
+/// Pad biases of the charge runs, in twelfths of Vcc from 0 to Vcc.
+pub const CHARGE_STEPS: usize = 12;
 const THRESHOLDS: &str = include_str!("../decks/thresholds.sp");
 const OPERATING_POINT: &str = include_str!("../decks/op.sp");
 const PINS: &str = include_str!("../decks/pins.sp");
@@ -290,6 +293,8 @@ pub struct Plan {
     pub ccomp_file: String,
     pub ccomp_bias_file: String,
     pub ccomp_frequency: f64,
+    /// Pad bias and result file of each charge run.
+    pub charge: Vec<(f64, String)>,
     pub thresholds_file: String,
     pub threshold_ramp: f64,
 }
@@ -308,6 +313,7 @@ impl Plan {
         files.extend(self.fixtures.iter().map(|fixture| fixture.file.clone()));
         files.push(self.ccomp_file.clone());
         files.push(self.ccomp_bias_file.clone());
+        files.extend(self.charge.iter().map(|(_, file)| file.clone()));
         files.push(self.thresholds_file.clone());
         files
     }
@@ -618,6 +624,26 @@ pub fn session(
         ],
     )?);
 
+    // Pad charge from the driver-off capacitance at biases across 0 to Vcc
+    let mut charge = Vec::new();
+    for step in 0..=CHARGE_STEPS {
+        let v_bias = vcc * step as f64 / CHARGE_STEPS as f64;
+        let file = format!("charge_{:02}.txt", step);
+        analyses.push(fill(
+            CHARGE,
+            &[
+                ("v_bias", number(v_bias)),
+                ("enable", enable.clone()),
+                ("enable_level", number(vccd)),
+                ("data", data.clone()),
+                ("frequency", number(simulation.ccomp_frequency)),
+                ("file", file.clone()),
+                ("currents", current_list.clone()),
+            ],
+        )?);
+        charge.push((v_bias, file));
+    }
+
     let thresholds_file = "thresholds.txt".to_string();
     let ramp = simulation.threshold_ramp;
     let (top, hold, bottom, threshold_stop) = threshold_times(ramp);
@@ -652,6 +678,7 @@ pub fn session(
             ccomp_file,
             ccomp_bias_file,
             ccomp_frequency: simulation.ccomp_frequency,
+            charge,
             thresholds_file,
             threshold_ramp: ramp,
         },

@@ -19,6 +19,11 @@ impl Tmm {
     fn columns(&self) -> [f64; 3] {
         [self.typ, self.min, self.max]
     }
+
+    /// Typ, min or max by index 0, 1 or 2.
+    pub fn column(&self, index: usize) -> f64 {
+        self.columns()[index]
+    }
 }
 
 #[derive(Clone, Debug)]

@@ -11,6 +11,7 @@ pub mod ngspice;
 pub mod parse;
 pub mod playback;
 pub mod reader;
+pub mod round_trip;
 pub mod report;
 pub mod table;
 pub mod terminal;

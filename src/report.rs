@@ -133,6 +133,43 @@ pub fn write(
         .collect();
     writeln!(text, "| spread (highest less lowest, share of the lowest) | {} |", spread.join(" | "))?;
 
+    // Pad charge, from the first written configuration
+    if let Some(first) = written.first() {
+        let mine: Vec<&Session> = sessions.iter().filter(|session| session.configuration == first.configuration).collect();
+        writeln!(text, "\n## Pad charge\n")?;
+        writeln!(
+            text,
+            "Driver-off capacitance to VDDIO and to ground at {} pad biases from 0 to Vcc, and the charge integrated from it (trapezoid rule from 0 V), for {}. The model's commented pad-charge tables hold the charge.\n",
+            crate::deck::CHARGE_STEPS + 1,
+            first.configuration
+        )?;
+        let header: Vec<String> = mine.iter().map(|session| format!("{} C to VDDIO | {} C to ground", session.corner, session.corner)).collect();
+        writeln!(text, "| pad voltage (share of Vcc) | {} |", header.join(" | "))?;
+        writeln!(text, "|---|{}", "---|---|".repeat(mine.len()))?;
+        let rows = mine.iter().map(|session| session.run.charge.v.len()).min().unwrap_or(0);
+        for row in 0..rows {
+            let cells: Vec<String> = mine
+                .iter()
+                .map(|session| {
+                    let capacitance = session.run.charge.capacitance[row];
+                    format!("{} | {}", si(capacitance.power, "F"), si(capacitance.ground, "F"))
+                })
+                .collect();
+            writeln!(text, "| {:.3} | {} |", row as f64 / crate::deck::CHARGE_STEPS as f64, cells.join(" | "))?;
+        }
+        for session in &mine {
+            let charge = &session.run.charge;
+            writeln!(
+                text,
+                "\nAt {} ({} V) the pad holds {} from VDDIO and {} from ground.",
+                session.corner,
+                session.run.corner.vddio,
+                si(*charge.vddio.last().unwrap_or(&f64::NAN), "C"),
+                si(*charge.ground.last().unwrap_or(&f64::NAN), "C")
+            )?;
+        }
+    }
+
     // Per configuration
     for model in written {
         writeln!(text, "\n## {}\n", model.configuration)?;

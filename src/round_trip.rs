@@ -1,0 +1,220 @@
+//! Playback round trip
+
+use std::path::{Path, PathBuf};
+
+use anyhow::{bail, Context, Result};
+
+use crate::characterise::state_current;
+use crate::deck::number;
+use crate::ibis::{File, IvTable, Waveform};
+use crate::ngspice::Job;
+use crate::parse::{self, into_buffer};
+use crate::table::{self, CornerTables, Curve, CURRENT_FLOOR};
+
+const DECK: &str = include_str!("../decks/round_trip.sp");
+
+/// Largest pad-voltage error of a playback on its own fixture, in percent of the corner's VDDIO.
+pub const VOLTAGE_LIMIT_PCT: f64 = 1.0;
+/// Largest distance of the settled playback from its load-line level, in percent of the swing.
+pub const SETTLE_LIMIT_PCT: f64 = 0.5;
+/// Share of a class's largest VDDIO current that makes its current bound.
+pub const CURRENT_SHARE: f64 = 0.05;
+/// Time the playback runs past each table, so that it can settle.
+pub const HOLD: f64 = 20e-9;
+/// Largest time step of a round-trip run.
+pub const MAX_STEP: f64 = 10e-12;
+
+pub const COLUMNS: [&str; 3] = ["typ", "min", "max"];
+
+/// Current bound of a class: 5% of its largest VDDIO current at the typical corner, floor 0.1 mA.
+pub fn current_bound(largest: f64) -> f64 {
+    (CURRENT_SHARE * largest.abs()).max(CURRENT_FLOOR)
+}
+
+/// Largest VDDIO current of a model's typical column over every [Composite Current].
+pub fn largest_typical_current(file: &File) -> Result<f64> {
+    let mut largest: Option<f64> = None;
+    for waveform in file.model.rising.iter().chain(&file.model.falling) {
+        let current = waveform.composite.as_ref().context("a waveform has no [Composite Current]")?;
+        for value in &current.typ {
+            if !value.is_finite() {
+                bail!("a [Composite Current] value is {}", value);
+            }
+            largest = Some(largest.map_or(value.abs(), |known: f64| known.max(value.abs())));
+        }
+    }
+    largest.context("the model has no waveform, so it has no current to bound")
+}
+
+/// One fixture of one column, played back with a rising and then a falling edge.
+#[derive(Debug, Clone)]
+pub struct Run {
+    pub column: usize,
+    pub fixture: usize,
+    pub r_fixture: f64,
+    pub v_fixture: f64,
+    pub vcc: f64,
+    pub t_rise: f64,
+    pub t_fall: f64,
+    pub stop: f64,
+    pub file: String,
+}
+
+/// Figures of one run.
+#[derive(Debug, Clone)]
+pub struct Figure {
+    pub column: usize,
+    pub fixture: String,
+    pub voltage_pct: f64,
+    pub current: f64,
+    pub settle_pct: f64,
+}
+
+fn column_of(values: [&Vec<f64>; 3], column: usize) -> &Vec<f64> {
+    values[column]
+}
+
+fn table_column(table: &IvTable, column: usize) -> Result<Curve> {
+    Curve::new(table.v.clone(), column_of([&table.typ, &table.min, &table.max], column).clone())
+}
+
+/// Written I-V tables of one column as the load-line code reads them.
+pub fn written_tables(file: &File, column: usize) -> Result<CornerTables> {
+    let model = &file.model;
+    let vcc = model.voltage.column(column);
+    let curve = |table: &Option<IvTable>| -> Result<Option<Curve>> { table.as_ref().map(|table| table_column(table, column)).transpose() };
+    let gnd_clamp = table_column(model.gnd_clamp.as_ref().context("no [GND Clamp]")?, column)?;
+    let power_clamp = table_column(model.power_clamp.as_ref().context("no [POWER Clamp]")?, column)?;
+    Ok(CornerTables { vcc, pulldown: curve(&model.pulldown)?, pullup: curve(&model.pullup)?, rail: gnd_clamp.clone(), gnd_clamp, power_clamp })
+}
+
+fn fixture_name(waveform: &Waveform) -> &'static str {
+    if waveform.v_fixture.typ == 0.0 {
+        "gnd"
+    } else {
+        "vcc"
+    }
+}
+
+/// Round-trip runs of a model: every fixture at every column.
+pub fn plan(file: &File, playback: &Path, folder: &Path) -> Result<Vec<(Job, Run)>> {
+    let model = &file.model;
+    if model.rising.len() != model.falling.len() {
+        bail!("{} has {} rising and {} falling waveforms", file.file_name, model.rising.len(), model.falling.len());
+    }
+    let mut runs = Vec::new();
+    for column in 0..3 {
+        for (index, (rising, falling)) in model.rising.iter().zip(&model.falling).enumerate() {
+            if rising.r_fixture != falling.r_fixture || rising.v_fixture != falling.v_fixture {
+                bail!("{}: rising and falling waveform {} have different fixtures", file.file_name, index + 1);
+            }
+            let vcc = model.voltage.column(column);
+            let v_fixture = rising.v_fixture.column(column);
+            let t_rise = 1e-9;
+            let t_fall = t_rise + rising.t[rising.t.len() - 1] + HOLD;
+            let stop = t_fall + falling.t[falling.t.len() - 1] + HOLD;
+            let name = format!("{}_{}", COLUMNS[column], fixture_name(rising));
+            let run = Run { column, fixture: index, r_fixture: rising.r_fixture, v_fixture, vcc, t_rise, t_fall, stop, file: format!("{}.txt", name) };
+            let deck = fill(&[
+                ("label", format!("{} {} column, {} ohm to {} V", model.name, COLUMNS[column], rising.r_fixture, v_fixture)),
+                ("playback", playback.display().to_string()),
+                ("vcc", number(vcc)),
+                ("model", model.name.clone()),
+                ("column", column.to_string()),
+                ("t_rise", number(t_rise)),
+                ("t_fall", number(t_fall)),
+                ("r_fixture", number(rising.r_fixture)),
+                ("v_fixture", number(v_fixture)),
+                ("stop", number(stop)),
+                ("max_step", number(MAX_STEP)),
+                ("file", run.file.clone()),
+            ])?;
+            let job = Job { name: format!("round trip/{}/{}", model.name, name), folder: folder.join(&name), deck, outputs: vec![run.file.clone()] };
+            runs.push((job, run));
+        }
+    }
+    Ok(runs)
+}
+
+fn fill(values: &[(&str, String)]) -> Result<String> {
+    let mut text = DECK.to_string();
+    for (key, value) in values {
+        let pattern = format!("{{{}}}", key);
+        if !text.contains(&pattern) {
+            bail!("round-trip deck has no field {}", pattern);
+        }
+        text = text.replace(&pattern, value);
+    }
+    if text.contains('{') {
+        bail!("round-trip deck keeps an unfilled field");
+    }
+    Ok(text)
+}
+
+/// Worst pad-voltage and VDDIO-current error of a run over one written edge, and the run's level at `settled`.
+fn edge_errors(t: &[f64], v: &[f64], i: &[f64], waveform: &Waveform, column: usize, at: f64) -> Result<(f64, f64)> {
+    let current = waveform.composite.as_ref().context("the waveform has no [Composite Current]")?;
+    let written_v = column_of([&waveform.typ, &waveform.min, &waveform.max], column);
+    let written_i = column_of([&current.typ, &current.min, &current.max], column);
+    let mut voltage: f64 = 0.0;
+    let mut amps: f64 = 0.0;
+    for (row, &time) in waveform.t.iter().enumerate() {
+        let when = at + time;
+        voltage = voltage.max((table::interp(t, v, when) - written_v[row]).abs());
+        amps = amps.max((table::interp(t, i, when) - written_i[row]).abs());
+    }
+    if !(voltage.is_finite() && amps.is_finite()) {
+        bail!("the round trip gives no finite error");
+    }
+    Ok((voltage, amps))
+}
+
+/// Read one run and measure it against the written waveforms of its fixture.
+pub fn figure(file: &File, run: &Run, folder: &Path) -> Result<Figure> {
+    let path: PathBuf = folder.join(&run.file);
+    let data = parse::read_wrdata(&path)?;
+    parse::check_transient(&data, run.stop)?;
+    let t = data.column("time")?;
+    let v = data.column("v(pad)")?;
+    let i: Vec<f64> = data.column("i(vdd)")?.iter().map(|value| into_buffer(*value)).collect();
+    let model = &file.model;
+    let rising = &model.rising[run.fixture];
+    let falling = &model.falling[run.fixture];
+    let (rise_v, rise_i) = edge_errors(t, v, &i, rising, run.column, run.t_rise)?;
+    let (fall_v, fall_i) = edge_errors(t, v, &i, falling, run.column, run.t_fall)?;
+
+    // Settled levels against the written I-V tables' load lines
+    let tables = written_tables(file, run.column)?;
+    let axis: Vec<f64> = (0..=300).map(|step| -run.vcc + 3.0 * run.vcc * step as f64 / 300.0).collect();
+    let high = table::load_line(&axis, &state_current(&tables, true, &axis)?, run.r_fixture, run.v_fixture)?;
+    let low = table::load_line(&axis, &state_current(&tables, false, &axis)?, run.r_fixture, run.v_fixture)?;
+    let swing = (high - low).abs();
+    if !(swing > 0.0) {
+        bail!("the fixture at {} V has no swing between its load-line levels", run.v_fixture);
+    }
+    let before_fall = table::interp(t, v, run.t_fall - 1e-12);
+    let end = v[v.len() - 1];
+    let settle_pct = 100.0 * ((before_fall - high).abs().max((end - low).abs())) / swing;
+
+    Ok(Figure {
+        column: run.column,
+        fixture: fixture_name(rising).to_string(),
+        voltage_pct: 100.0 * rise_v.max(fall_v) / run.vcc,
+        current: rise_i.max(fall_i),
+        settle_pct,
+    })
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn current_bound_has_its_floor() {
+        eprintln!("round trip: 5% of 40 mA is 2 mA; 5% of 1 mA stays at the 0.1 mA floor; the sign does not matter");
+        assert!((current_bound(40e-3) - 2e-3).abs() < 1e-15);
+        assert!((current_bound(-40e-3) - 2e-3).abs() < 1e-15);
+        assert_eq!(current_bound(1e-3), 1e-4);
+        assert!((current_bound(2.02e-3) - 1.01e-4).abs() < 1e-15);
+    }
+}
