@@ -14,6 +14,7 @@ vfix fixture 0 dc {v_fixture}
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+option method=gear
 tran 1p {stop} 0 {max_step}
 wrdata {file} v(pad) i(vdd)
 rusage all

@@ -83,13 +83,14 @@ def compare_table(check, where, axis_name, rows, table):
     print(f"  {where}: {len(rows)} rows, {matched} of {4 * len(rows)} numbers match")
 
 
-def read_rail_current(path):
-    # Read the commented table with this script's own reader
+def read_rail_current(path, marker=None):
+    # Read a commented table with this script's own reader
+    marker = marker or RAIL_CURRENT_MARKER
     lines = path.read_text().splitlines()
-    if RAIL_CURRENT_MARKER not in lines:
+    if marker not in lines:
         return None
     rows = []
-    start = lines.index(RAIL_CURRENT_MARKER) + 2
+    start = lines.index(marker) + 2
     for line in lines[start:]:
         fields = line.lstrip("|").split()
         if not line.startswith("|") or not fields:
@@ -203,6 +204,17 @@ def compare(check, path, values, ibis):
         compare_table(check, "rail current (comment, read by this script)", "v", rail, values["rail_current"])
     elif rail is not None:
         check.fail("rail current: the file holds a table the values file does not hold")
+
+    # Compare the pad charge comment tables
+    for key, marker, label in [
+        ("pad_charge_vddio", "| [Pad Charge VDDIO]", "pad charge to VDDIO"),
+        ("pad_charge_ground", "| [Pad Charge GND]", "pad charge to ground"),
+    ]:
+        table = read_rail_current(path, marker)
+        if key in values:
+            compare_table(check, f"{label} (comment, read by this script)", "v", table, values[key])
+        elif table is not None:
+            check.fail(f"{label}: the file holds a table the values file does not hold")
 
     # Compare the ramp
     if "ramp" in values:

@@ -692,7 +692,12 @@ pub fn model(case: &Case, configuration: &Configuration, runs: [&CornerRun; 3], 
                 .iter()
                 .map(|run| if rising_edge { &run.fixtures[index].rising } else { &run.fixtures[index].falling })
                 .collect();
-            let t_end = edges.iter().map(|edge| edge.settle).fold(0.0, f64::max);
+            // Both fixtures of an edge end together, where the slowest has settled, because the
+            // switching coefficients are solved from the two at once
+            let t_end = runs
+                .iter()
+                .flat_map(|run| run.fixtures.iter().map(move |fixture| if rising_edge { fixture.rising.settle } else { fixture.falling.settle }))
+                .fold(0.0, f64::max);
             let swings = [edges[0].swing(), edges[1].swing(), edges[2].swing()];
             let currents = [edges[0].vddio.as_slice(), edges[1].vddio.as_slice(), edges[2].vddio.as_slice()];
             let both = waveform::reduce_with_current([&edges[0].edge, &edges[1].edge, &edges[2].edge], currents, t_end, swings, MAX_ROWS)?;

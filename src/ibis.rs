@@ -387,6 +387,16 @@ fn check_table(context: &str, axis_name: &str, axis: &[f64], columns: [&[f64]; 3
             pair[1],
             pair[0]
         );
+
+        // Rows must stay apart once printed with four digits
+        ensure!(
+            format_si(pair[1]) != format_si(pair[0]),
+            "{context} row {}: {axis_name} {} prints as {}, the same as the previous row's {}",
+            row + 2,
+            pair[1],
+            format_si(pair[1]),
+            pair[0]
+        );
     }
     Ok(())
 }
@@ -1545,6 +1555,19 @@ mod tests {
         let mut file = sample_file();
         file.model.rail_current = Some(rows_of(101));
         expect_error(render(&file), "rail current: 101 rows");
+    }
+
+    #[test]
+    fn rows_that_print_alike_are_refused() {
+        eprintln!("render: two time rows that print as the same four digits (171.43n and 171.38n) are refused");
+        let mut file = sample_file();
+        let waveform = &mut file.model.falling[0];
+        waveform.t[10] = 171.38e-9;
+        waveform.t[11] = 171.43e-9;
+        for row in 12..waveform.t.len() {
+            waveform.t[row] = 172e-9 + row as f64 * 1e-9;
+        }
+        expect_error(render(&file), "prints as 171.4n");
     }
 
     #[test]

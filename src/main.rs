@@ -44,6 +44,11 @@ enum Command {
         #[arg(long)]
         scratch: PathBuf,
     },
+    /// Write the playback subcircuit of every model of the last main job from its .ibs file alone
+    Playback {
+        #[arg(default_value = CASE)]
+        case: PathBuf,
+    },
     /// Sign-off bench: run under `signoff run`, prints figures as name = value
     Bench {
         #[arg(default_value = CASE)]
@@ -63,6 +68,7 @@ fn main() -> ExitCode {
         }),
         Command::MeasureRepair { case, scratch } => efferent_drive::job::measure_repair(case, scratch, &options),
         Command::Bench { case } => efferent_drive::bench::run(case, &options),
+        Command::Playback { case } => efferent_drive::job::playback_command(case, &options),
     };
     match result {
         Ok(()) => ExitCode::SUCCESS,

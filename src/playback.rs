@@ -1,1 +1,1909 @@
 //! Playback subcircuit
+
+use std::fmt::Write as _;
+
+use anyhow::{bail, ensure, Context, Result};
+
+use crate::ibis::{File, IvTable, Model, Package, Tmm, Waveform};
+
+const COLUMN_NAMES: [&str; 3] = ["typ", "min", "max"];
+
+/// Seconds between a time table's ends and its flat guard rows.
+const GUARD: f64 = 1.0;
+
+/// Two fixture rows whose angle has a sine below this are taken as parallel.
+const SINGULAR: f64 = 1e-9;
+
+/// Values per continuation line of a pwl() table.
+const PAIRS_PER_LINE: usize = 4;
+
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+pub enum Edge {
+    Rising,
+    Falling,
+}
+
+impl Edge {
+    pub fn name(self) -> &'static str {
+        match self {
+            Edge::Rising => "rising",
+            Edge::Falling => "falling",
+        }
+    }
+
+    /// Ku and Kd once the edge has settled.
+    pub fn settled(self) -> (f64, f64) {
+        match self {
+            Edge::Rising => (1.0, 0.0),
+            Edge::Falling => (0.0, 1.0),
+        }
+    }
+
+    fn waveforms(self, model: &Model) -> &[Waveform] {
+        match self {
+            Edge::Rising => &model.rising,
+            Edge::Falling => &model.falling,
+        }
+    }
+
+    fn suffix(self) -> &'static str {
+        match self {
+            Edge::Rising => "rise",
+            Edge::Falling => "fall",
+        }
+    }
+}
+
+/// Ku and Kd of one edge and column, solved on the union of the fixtures' time points.
+#[derive(Clone, Debug)]
+pub struct Coefficients {
+    pub edge: Edge,
+    pub column: usize,
+    pub t: Vec<f64>,
+    pub ku: Vec<f64>,
+    pub kd: Vec<f64>,
+}
+
+impl Coefficients {
+    /// Ku rows as the subcircuit holds them, guard rows included.
+    pub fn ku_rows(&self) -> Vec<(f64, f64)> {
+        settled_rows(&self.t, &self.ku, self.edge.settled().0)
+    }
+
+    /// Kd rows as the subcircuit holds them, guard rows included.
+    pub fn kd_rows(&self) -> Vec<(f64, f64)> {
+        settled_rows(&self.t, &self.kd, self.edge.settled().1)
+    }
+}
+
+/// The VDDIO current that the tables leave unexplained on one fixture, on its own time points.
+#[derive(Clone, Debug)]
+pub struct FixtureRemainder {
+    pub r_fixture: f64,
+    pub v_fixture: f64,
+    pub t: Vec<f64>,
+    pub current: Vec<f64>,
+}
+
+/// Remainders of one edge and column, with their mean on the union of the time points.
+#[derive(Clone, Debug)]
+pub struct Remainder {
+    pub edge: Edge,
+    pub column: usize,
+    pub fixtures: Vec<FixtureRemainder>,
+    pub t: Vec<f64>,
+    pub mean: Vec<f64>,
+}
+
+impl Remainder {
+    /// Mean rows as the subcircuit holds them, guard rows included.
+    pub fn rows(&self) -> Vec<(f64, f64)> {
+        // Hold the last sample, because the remainder has no DC value of its own
+        let last = *self.mean.last().unwrap_or(&0.0);
+        settled_rows(&self.t, &self.mean, last)
+    }
+}
+
+pub fn buffer_name(model: &str, strict: bool) -> String {
+    if strict {
+        format!("{model}_buffer_strict")
+    } else {
+        format!("{model}_buffer")
+    }
+}
+
+pub fn package_name(model: &str) -> String {
+    format!("{model}_package")
+}
+
+/// The buffer and the package of the file's model, the package taken from [Package].
+pub fn subcircuit(file: &File, strict: bool) -> Result<String> {
+    let mut text = buffer(file, strict)?;
+    text.push('\n');
+    text.push_str(&package(&file.model.name, &file.package)?);
+    Ok(text)
+}
+
+/// The buffer subcircuit alone.
+pub fn buffer(file: &File, strict: bool) -> Result<String> {
+    let coefficients = coefficients(file, strict)?;
+    let remainders = if strict { Vec::new() } else { remainders(file)? };
+    render_buffer(&file.model, strict, &coefficients, &remainders)
+}
+
+/// Ku and Kd of every edge and column, rising edge first.
+pub fn coefficients(file: &File, strict: bool) -> Result<Vec<Coefficients>> {
+    let model = &file.model;
+    let mut all = Vec::new();
+    for edge in edges(model)? {
+        for index in 0..3 {
+            let column = Column::new(model, index, strict)?;
+            let solution = solve(model, &column, edge)?;
+            all.push(Coefficients {
+                edge,
+                column: index,
+                t: solution.t,
+                ku: solution.ku,
+                kd: solution.kd,
+            });
+        }
+    }
+    Ok(all)
+}
+
+/// Both fixtures' remainders and their mean for every edge and column, rising edge first.
+pub fn remainders(file: &File) -> Result<Vec<Remainder>> {
+    remainders_with(file, 1.0)
+}
+
+/// Remainders with the displacement term scaled by `displacement` (1 as defined, -1 flipped).
+fn remainders_with(file: &File, displacement: f64) -> Result<Vec<Remainder>> {
+    let model = &file.model;
+    let mut all = Vec::new();
+    for edge in edges(model)? {
+        for index in 0..3 {
+            let column = Column::new(model, index, false)?;
+            let solution = solve(model, &column, edge)?;
+            all.push(remainder(model, &column, &solution, displacement)?);
+        }
+    }
+    Ok(all)
+}
+
+/// R_pkg and L_pkg in series from DIE to PIN, and C_pkg from PIN to VSSIO.
+pub fn package(model: &str, package: &Package) -> Result<String> {
+    for (label, value) in [("R_pkg", package.r), ("L_pkg", package.l), ("C_pkg", package.c)] {
+        for (name, number) in COLUMN_NAMES.iter().zip(columns(value)) {
+            ensure!(
+                number.is_finite() && number >= 0.0,
+                "package of model {model:?}: {label} {name} is {number}, not a finite value of zero or more"
+            );
+        }
+    }
+
+    let mut text = String::new();
+    let _ = writeln!(text, "* Package of the pad pin of {model}");
+    let _ = writeln!(text, ".subckt {} DIE PIN VSSIO column=0", package_name(model));
+    text.push_str(SELECTORS);
+    for (name, value) in [("r_pkg", package.r), ("l_pkg", package.l), ("c_pkg", package.c)] {
+        let _ = writeln!(text, ".param {name}={{{}}}", selected_value(value));
+    }
+    text.push_str("Rpkg DIE mid {r_pkg}\n");
+    text.push_str("Lpkg mid PIN {l_pkg}\n");
+    text.push_str("Cpkg PIN VSSIO {c_pkg}\n");
+    let _ = writeln!(text, ".ends {}", package_name(model));
+    Ok(text)
+}
+
+// Column tables
+
+/// Linear interpolation that carries the end slopes past both ends, as ngspice's pwl() does.
+#[derive(Clone, Debug)]
+struct Curve {
+    x: Vec<f64>,
+    y: Vec<f64>,
+}
+
+impl Curve {
+    fn new(context: &str, x: &[f64], y: &[f64]) -> Result<Curve> {
+        ensure!(
+            x.len() >= 2,
+            "{context}: {} rows, fewer than the 2 a table needs",
+            x.len()
+        );
+        ensure!(
+            x.len() == y.len(),
+            "{context}: {} axis values against {} values",
+            x.len(),
+            y.len()
+        );
+        for pair in x.windows(2) {
+            ensure!(
+                pair[1] > pair[0],
+                "{context}: axis value {} does not rise above {}",
+                pair[1],
+                pair[0]
+            );
+        }
+        Ok(Curve {
+            x: x.to_vec(),
+            y: y.to_vec(),
+        })
+    }
+
+    fn segment(&self, at: f64) -> usize {
+        let count = self.x.partition_point(|&x| x <= at);
+        count.saturating_sub(1).min(self.x.len() - 2)
+    }
+
+    fn slope(&self, at: f64) -> f64 {
+        let i = self.segment(at);
+        (self.y[i + 1] - self.y[i]) / (self.x[i + 1] - self.x[i])
+    }
+
+    fn at(&self, at: f64) -> f64 {
+        let i = self.segment(at);
+        self.y[i] + self.slope(at) * (at - self.x[i])
+    }
+}
+
+fn pick(table: &IvTable, index: usize) -> &[f64] {
+    match index {
+        0 => &table.typ,
+        1 => &table.min,
+        _ => &table.max,
+    }
+}
+
+fn columns(value: Tmm) -> [f64; 3] {
+    [value.typ, value.min, value.max]
+}
+
+/// One column's tables as the solver and the remainder read them.
+struct Column {
+    index: usize,
+    vcc: f64,
+    pulldown: Option<Curve>,
+    pullup: Option<Curve>,
+    gnd_clamp: Option<Curve>,
+    power_clamp: Option<Curve>,
+    rail: Option<Curve>,
+    charge_vddio: Option<Curve>,
+    charge_ground: Option<Curve>,
+    c_comp: f64,
+    strict: bool,
+}
+
+impl Column {
+    fn new(model: &Model, index: usize, strict: bool) -> Result<Column> {
+        let name = COLUMN_NAMES[index];
+        let curve = |label: &str, table: Option<&IvTable>| -> Result<Option<Curve>> {
+            table
+                .map(|table| {
+                    Curve::new(
+                        &format!("model {:?} {label} {name}", model.name),
+                        &table.v,
+                        pick(table, index),
+                    )
+                })
+                .transpose()
+        };
+        let (charge_vddio, charge_ground) = match &model.pad_charge {
+            Some(charge) => (
+                curve("pad charge to VDDIO", Some(&charge.vddio))?,
+                curve("pad charge to ground", Some(&charge.ground))?,
+            ),
+            None if strict => (None, None),
+            None => bail!(
+                "model {:?} has no pad charge, which the playback needs for its pad capacitance \
+                 (the strict variant uses C_comp instead)",
+                model.name
+            ),
+        };
+        let vcc = columns(model.voltage)[index];
+        ensure!(
+            vcc.is_finite() && vcc > 0.0,
+            "model {:?} [Voltage Range] {name} is {vcc}",
+            model.name
+        );
+        Ok(Column {
+            index,
+            vcc,
+            pulldown: curve("[Pulldown]", model.pulldown.as_ref())?,
+            pullup: curve("[Pullup]", model.pullup.as_ref())?,
+            gnd_clamp: curve("[GND Clamp]", model.gnd_clamp.as_ref())?,
+            power_clamp: curve("[POWER Clamp]", model.power_clamp.as_ref())?,
+            rail: curve("rail current", model.rail_current.as_ref())?,
+            charge_vddio,
+            charge_ground,
+            c_comp: columns(written_c_comp(model.c_comp))[index],
+            strict,
+        })
+    }
+
+    fn name(&self) -> &'static str {
+        COLUMN_NAMES[self.index]
+    }
+
+    fn pullup(&self, v: f64) -> f64 {
+        self.pullup.as_ref().map_or(0.0, |curve| curve.at(self.vcc - v))
+    }
+
+    fn pulldown(&self, v: f64) -> f64 {
+        self.pulldown.as_ref().map_or(0.0, |curve| curve.at(v))
+    }
+
+    fn gnd_clamp(&self, v: f64) -> f64 {
+        self.gnd_clamp.as_ref().map_or(0.0, |curve| curve.at(v))
+    }
+
+    fn power_clamp(&self, v: f64) -> f64 {
+        self.power_clamp.as_ref().map_or(0.0, |curve| curve.at(self.vcc - v))
+    }
+
+    fn rail(&self, v: f64) -> f64 {
+        self.rail.as_ref().map_or(0.0, |curve| curve.at(v))
+    }
+
+    fn vddio_capacitance(&self, v: f64) -> f64 {
+        self.charge_vddio.as_ref().map_or(0.0, |curve| curve.slope(v))
+    }
+
+    fn capacitance(&self, v: f64) -> f64 {
+        if self.strict {
+            return self.c_comp;
+        }
+        self.vddio_capacitance(v) + self.charge_ground.as_ref().map_or(0.0, |curve| curve.slope(v))
+    }
+}
+
+/// C_comp as the file holds it: min and max are the lowest and highest corner values.
+fn written_c_comp(value: Tmm) -> Tmm {
+    let all = columns(value);
+    Tmm {
+        typ: value.typ,
+        min: all.iter().copied().fold(f64::INFINITY, f64::min),
+        max: all.iter().copied().fold(f64::NEG_INFINITY, f64::max),
+    }
+}
+
+// Solver
+
+/// One fixture's waveform in one column, on its own time points.
+struct Trace {
+    r: f64,
+    v_fixture: f64,
+    t: Vec<f64>,
+    v: Vec<f64>,
+    slope: Vec<f64>,
+    composite: Option<Vec<f64>>,
+}
+
+impl Trace {
+    fn new(waveform: &Waveform, index: usize) -> Trace {
+        let v = match index {
+            0 => waveform.typ.clone(),
+            1 => waveform.min.clone(),
+            _ => waveform.max.clone(),
+        };
+        let composite = waveform.composite.as_ref().map(|current| match index {
+            0 => current.typ.clone(),
+            1 => current.min.clone(),
+            _ => current.max.clone(),
+        });
+        Trace {
+            r: waveform.r_fixture,
+            v_fixture: columns(waveform.v_fixture)[index],
+            slope: centred_slope(&waveform.t, &v),
+            t: waveform.t.clone(),
+            v,
+            composite,
+        }
+    }
+
+    fn label(&self) -> String {
+        format!("fixture {} ohm to {} V", self.r, self.v_fixture)
+    }
+
+    fn covers(&self, time: f64) -> bool {
+        time >= self.t[0] && time <= self.t[self.t.len() - 1]
+    }
+
+    /// Pad voltage and its slope, held flat outside the waveform's own span.
+    fn at(&self, time: f64) -> (f64, f64) {
+        let last = self.t.len() - 1;
+        if time < self.t[0] {
+            (self.v[0], 0.0)
+        } else if time > self.t[last] {
+            (self.v[last], 0.0)
+        } else {
+            (inside(&self.t, &self.v, time), inside(&self.t, &self.slope, time))
+        }
+    }
+}
+
+/// Three-point derivative, exact for a parabola on uneven steps, one-sided at the ends.
+fn centred_slope(t: &[f64], v: &[f64]) -> Vec<f64> {
+    let n = t.len();
+    if n < 2 {
+        return vec![f64::NAN; n];
+    }
+    (0..n)
+        .map(|i| {
+            if i == 0 {
+                (v[1] - v[0]) / (t[1] - t[0])
+            } else if i == n - 1 {
+                (v[n - 1] - v[n - 2]) / (t[n - 1] - t[n - 2])
+            } else {
+                let before = t[i] - t[i - 1];
+                let after = t[i + 1] - t[i];
+                (before * before * (v[i + 1] - v[i]) + after * after * (v[i] - v[i - 1]))
+                    / (before * after * (before + after))
+            }
+        })
+        .collect()
+}
+
+/// Linear interpolation inside a table's span.
+fn inside(t: &[f64], y: &[f64], at: f64) -> f64 {
+    let count = t.partition_point(|&x| x <= at);
+    let i = count.saturating_sub(1).min(t.len() - 2);
+    y[i] + (y[i + 1] - y[i]) * (at - t[i]) / (t[i + 1] - t[i])
+}
+
+struct Solution {
+    edge: Edge,
+    t: Vec<f64>,
+    ku: Vec<f64>,
+    kd: Vec<f64>,
+    traces: Vec<Trace>,
+}
+
+fn edges(model: &Model) -> Result<Vec<Edge>> {
+    match model.model_type.as_str() {
+        "Input" => Ok(Vec::new()),
+        "I/O" | "I/O_open_drain" => Ok(vec![Edge::Rising, Edge::Falling]),
+        other => bail!(
+            "model {:?}: the playback has no rule for Model_type {other:?}",
+            model.name
+        ),
+    }
+}
+
+fn solve(model: &Model, column: &Column, edge: Edge) -> Result<Solution> {
+    let open_drain = model.model_type == "I/O_open_drain";
+    let waveforms = edge.waveforms(model);
+    let context = format!("model {:?} {} edge, {} column", model.name, edge.name(), column.name());
+
+    // Check the fixtures
+    let wanted = if open_drain { 1 } else { 2 };
+    ensure!(
+        waveforms.len() == wanted,
+        "{context}: {} waveforms, where Model_type {} needs {wanted}",
+        waveforms.len(),
+        model.model_type
+    );
+    let traces: Vec<Trace> = waveforms
+        .iter()
+        .map(|waveform| Trace::new(waveform, column.index))
+        .collect();
+    for trace in &traces {
+        ensure!(
+            trace.t.len() >= 2 && trace.t.len() == trace.v.len(),
+            "{context}: {} has {} time points and {} voltages",
+            trace.label(),
+            trace.t.len(),
+            trace.v.len()
+        );
+        ensure!(
+            trace.t.windows(2).all(|pair| pair[1] > pair[0]),
+            "{context}: {} time does not rise",
+            trace.label()
+        );
+        ensure!(
+            trace.r.is_finite() && trace.r > 0.0,
+            "{context}: R_fixture {} is not positive",
+            trace.r
+        );
+        if let Some(composite) = &trace.composite {
+            ensure!(
+                composite.len() == trace.t.len(),
+                "{context}: {} has {} composite current rows for {} time points",
+                trace.label(),
+                composite.len(),
+                trace.t.len()
+            );
+        }
+    }
+    if open_drain {
+        ensure!(
+            (traces[0].v_fixture - column.vcc).abs() <= 1e-6 * column.vcc,
+            "{context}: the open-drain waveform's fixture is at {} V, not at Vcc {} V",
+            traces[0].v_fixture,
+            column.vcc
+        );
+    } else {
+        ensure!(
+            traces[0].r != traces[1].r || traces[0].v_fixture != traces[1].v_fixture,
+            "{context}: both waveforms use the same fixture"
+        );
+    }
+
+    // Take the union of the time points
+    // Hold the shorter waveform at its last value up to the longer one's end. Each table ends once
+    // its own edge has settled, and one fixture's edge can settle 40 times later than the other's.
+    let mut t: Vec<f64> = traces.iter().flat_map(|trace| trace.t.iter().copied()).collect();
+    t.sort_by(f64::total_cmp);
+    let tolerance = 1e-12 * (t[t.len() - 1] - t[0]);
+    t.dedup_by(|later, earlier| *later - *earlier <= tolerance);
+
+    // Solve the fixture equations at every point
+    let mut ku = Vec::with_capacity(t.len());
+    let mut kd = Vec::with_capacity(t.len());
+    for &time in &t {
+        let rows: Vec<[f64; 3]> = traces
+            .iter()
+            .map(|trace| {
+                let (v, slope) = trace.at(time);
+                let delivered = (trace.v_fixture - v) / trace.r;
+                let fixed = column.gnd_clamp(v) + column.power_clamp(v) + column.capacitance(v) * slope;
+                [column.pullup(v), column.pulldown(v), delivered - fixed]
+            })
+            .collect();
+        let at = format!("{context}, t = {time:e} s");
+        ensure!(
+            rows.iter().flatten().all(|value| value.is_finite()),
+            "{at}: the fixture equations hold a value that is not finite"
+        );
+        let (up, down) = if open_drain {
+            let [_, b, r] = rows[0];
+            let scale = column
+                .pulldown
+                .as_ref()
+                .map_or(0.0, |curve| curve.y.iter().fold(0.0, |m: f64, y| m.max(y.abs())));
+            ensure!(
+                b.abs() > SINGULAR * scale,
+                "{at}: the pulldown carries no current, so Kd is singular"
+            );
+            (0.0, r / b)
+        } else {
+            let [a1, b1, r1] = rows[0];
+            let [a2, b2, r2] = rows[1];
+            let determinant = a1 * b2 - a2 * b1;
+            let scale = a1.hypot(b1) * a2.hypot(b2);
+            ensure!(
+                determinant.abs() > SINGULAR * scale,
+                "{at}: the two fixture equations are singular (determinant {determinant:e})"
+            );
+            ((r1 * b2 - r2 * b1) / determinant, (a1 * r2 - a2 * r1) / determinant)
+        };
+        ensure!(
+            up.is_finite() && down.is_finite(),
+            "{at}: Ku {up} or Kd {down} is not finite"
+        );
+        ku.push(up);
+        kd.push(down);
+    }
+    Ok(Solution {
+        edge,
+        t,
+        ku,
+        kd,
+        traces,
+    })
+}
+
+fn remainder(model: &Model, column: &Column, solution: &Solution, displacement: f64) -> Result<Remainder> {
+    let context = format!(
+        "model {:?} {} edge, {} column",
+        model.name,
+        solution.edge.name(),
+        column.name()
+    );
+
+    // Find the VDDIO current left over on one fixture at one time
+    let left = |trace: &Trace, composite: &[f64], time: f64| -> Result<f64> {
+        let (v, slope) = trace.at(time);
+        let ku = inside(&solution.t, &solution.ku, time);
+        let modelled = -ku * column.pullup(v) - column.power_clamp(v) + column.rail(v)
+            - displacement * column.vddio_capacitance(v) * slope;
+        let value = inside(&trace.t, composite, time) - modelled;
+        ensure!(
+            value.is_finite(),
+            "{context}, t = {time:e} s: the remainder on {} is not finite",
+            trace.label()
+        );
+        Ok(value)
+    };
+
+    let mut fixtures = Vec::new();
+    for trace in &solution.traces {
+        let composite = trace
+            .composite
+            .as_ref()
+            .with_context(|| format!("{context}: {} has no [Composite Current]", trace.label()))?;
+        let current = trace
+            .t
+            .iter()
+            .map(|&time| left(trace, composite, time))
+            .collect::<Result<Vec<_>>>()?;
+        fixtures.push(FixtureRemainder {
+            r_fixture: trace.r,
+            v_fixture: trace.v_fixture,
+            t: trace.t.clone(),
+            current,
+        });
+    }
+
+    // Average the fixtures whose own span holds each union point
+    let mean = solution
+        .t
+        .iter()
+        .map(|&time| {
+            let values: Vec<f64> = fixtures
+                .iter()
+                .zip(&solution.traces)
+                .filter(|(_, trace)| trace.covers(time))
+                .map(|(fixture, _)| inside(&fixture.t, &fixture.current, time))
+                .collect();
+            values.iter().sum::<f64>() / values.len() as f64
+        })
+        .collect();
+    Ok(Remainder {
+        edge: solution.edge,
+        column: column.index,
+        fixtures,
+        t: solution.t.clone(),
+        mean,
+    })
+}
+
+/// Time table rows: the last takes the settled value and a flat guard row lies beyond each end.
+fn settled_rows(t: &[f64], values: &[f64], settled: f64) -> Vec<(f64, f64)> {
+    let n = t.len();
+    let mut rows = Vec::with_capacity(n + 2);
+    rows.push((t[0] - GUARD, values[0]));
+    rows.extend(t.iter().copied().zip(values.iter().copied()));
+    rows[n].1 = settled;
+    rows.push((t[n - 1] + GUARD, settled));
+    rows
+}
+
+// Deck text
+
+/// Selectors set by `column`, because `{column==1}` reads 0 inside a B-source expression.
+const SELECTORS: &str = ".param s0={column==0 ? 1 : 0} s1={column==1 ? 1 : 0} s2={column==2 ? 1 : 0}\n";
+
+fn number(value: f64) -> String {
+    format!("{value:.10e}")
+}
+
+fn selected_value(value: Tmm) -> String {
+    format!(
+        "s0*{} + s1*{} + s2*{}",
+        number(value.typ),
+        number(value.min),
+        number(value.max)
+    )
+}
+
+/// Continuation lines of `{s0}*pwl(argument, ...) + {s1}*pwl(...) + {s2}*pwl(...)`.
+fn selected_pwl(argument: &str, tables: [Vec<(f64, f64)>; 3]) -> Vec<String> {
+    let mut lines = Vec::new();
+    for (index, rows) in tables.iter().enumerate() {
+        lines.push(format!("+ {{s{index}}}*pwl({argument},"));
+        let chunks: Vec<&[(f64, f64)]> = rows.chunks(PAIRS_PER_LINE).collect();
+        for (position, chunk) in chunks.iter().enumerate() {
+            let pairs: Vec<String> = chunk
+                .iter()
+                .map(|(x, y)| format!("{}, {}", number(*x), number(*y)))
+                .collect();
+            let tail = match (position + 1 == chunks.len(), index == 2) {
+                (false, _) => ",",
+                (true, false) => ") +",
+                (true, true) => ")",
+            };
+            lines.push(format!("+ {}{tail}", pairs.join(", ")));
+        }
+    }
+    lines
+}
+
+fn iv_rows(table: &IvTable) -> [Vec<(f64, f64)>; 3] {
+    [0, 1, 2].map(|index| {
+        table
+            .v
+            .iter()
+            .copied()
+            .zip(pick(table, index).iter().copied())
+            .collect()
+    })
+}
+
+fn source(lines: &mut Vec<String>, head: String, body: Vec<String>, tail: &str) {
+    lines.push(head);
+    lines.extend(body);
+    if !tail.is_empty() {
+        lines.push(format!("+ {tail}"));
+    }
+}
+
+/// Rising and falling tables of one quantity, and a node that takes the falling one from t_fall.
+fn time_tables(
+    lines: &mut Vec<String>,
+    node: &str,
+    rows: impl Fn(Edge, usize) -> Result<Vec<(f64, f64)>>,
+) -> Result<()> {
+    for edge in [Edge::Rising, Edge::Falling] {
+        let suffix = edge.suffix();
+        source(
+            lines,
+            format!("B{node}_{suffix} {node}_{suffix} 0 v ="),
+            selected_pwl(
+                &format!("time-{{t_{suffix}}}"),
+                [rows(edge, 0)?, rows(edge, 1)?, rows(edge, 2)?],
+            ),
+            "",
+        );
+    }
+    lines.push(format!(
+        "B{node} {node} 0 v = time < {{t_fall}} ? V({node}_rise) : V({node}_fall)"
+    ));
+    Ok(())
+}
+
+fn render_buffer(
+    model: &Model,
+    strict: bool,
+    coefficients: &[Coefficients],
+    remainders: &[Remainder],
+) -> Result<String> {
+    let name = buffer_name(&model.name, strict);
+    let (Some(vinl), Some(vinh)) = (model.vinl, model.vinh) else {
+        bail!("model {:?} needs Vinl and Vinh for the IN output", model.name);
+    };
+    let open_drain = model.model_type == "I/O_open_drain";
+    let mut lines: Vec<String> = Vec::new();
+
+    // Write the header
+    lines.push(format!("* Playback of IBIS model {}", model.name));
+    if strict {
+        lines.push("* Strict variant: IBIS tables and C_comp only. C_comp min and max are the".to_string());
+        lines.push("* lowest and highest corner values as written, not the ss and ff values.".to_string());
+    }
+    lines.push(format!(
+        ".subckt {name} PAD VDDIO VSSIO IN column=0 t_rise=1n t_fall=101n"
+    ));
+    lines.push(SELECTORS.trim_end().to_string());
+    lines.push(format!(".param vmid={}", number(0.5 * (vinl + vinh))));
+
+    // Write Ku and Kd of each edge
+    let driven = !edges(model)?.is_empty();
+    let coefficient = |edge: Edge, index: usize| {
+        coefficients
+            .iter()
+            .find(|item| item.edge == edge && item.column == index)
+            .with_context(|| format!("model {:?}: no coefficients for the {} edge", model.name, edge.name()))
+    };
+    if driven && !open_drain {
+        lines.push("* Ku against time".to_string());
+        time_tables(&mut lines, "ku", |edge, index| Ok(coefficient(edge, index)?.ku_rows()))?;
+    }
+    if driven {
+        lines.push("* Kd against time".to_string());
+        time_tables(&mut lines, "kd", |edge, index| Ok(coefficient(edge, index)?.kd_rows()))?;
+    }
+
+    // Write the driver tables
+    if driven && !open_drain {
+        let table = model.pullup.as_ref().context("an I/O model needs a [Pullup]")?;
+        lines.push("* Pullup, referred to VDDIO".to_string());
+        source(
+            &mut lines,
+            "Bpullup VDDIO PAD i = -V(ku)*(".to_string(),
+            selected_pwl("V(VDDIO,PAD)", iv_rows(table)),
+            ")",
+        );
+    }
+    if driven {
+        let table = model.pulldown.as_ref().context("a driver model needs a [Pulldown]")?;
+        lines.push("* Pulldown".to_string());
+        source(
+            &mut lines,
+            "Bpulldown PAD VSSIO i = V(kd)*(".to_string(),
+            selected_pwl("V(PAD,VSSIO)", iv_rows(table)),
+            ")",
+        );
+    }
+
+    // Write the clamps
+    if let Some(table) = &model.gnd_clamp {
+        lines.push("* GND clamp".to_string());
+        source(
+            &mut lines,
+            "Bgnd_clamp PAD VSSIO i =".to_string(),
+            selected_pwl("V(PAD,VSSIO)", iv_rows(table)),
+            "",
+        );
+    }
+    if let Some(table) = &model.power_clamp {
+        lines.push("* POWER clamp, referred to VDDIO".to_string());
+        source(
+            &mut lines,
+            "Bpower_clamp PAD VDDIO i =".to_string(),
+            selected_pwl("V(VDDIO,PAD)", iv_rows(table)),
+            "",
+        );
+    }
+
+    // Write the pad capacitance
+    if strict {
+        lines.push(format!(
+            ".param c_comp={{{}}}",
+            selected_value(written_c_comp(model.c_comp))
+        ));
+        lines.push("Ccomp PAD VSSIO {c_comp}".to_string());
+    } else {
+        let charge = model
+            .pad_charge
+            .as_ref()
+            .with_context(|| format!("model {:?} has no pad charge", model.name))?;
+        // Drive 1 pF from each charge, in pC, and copy its current with an F source. ngspice's ddt()
+        // works from past time points only and diverges once the step is shorter than the pad's RC.
+        lines.push("* Pad charge drawn from VDDIO and from ground".to_string());
+        for (part, rail, table) in [("vddio", "VDDIO", &charge.vddio), ("ground", "VSSIO", &charge.ground)] {
+            source(
+                &mut lines,
+                format!("Bcharge_{part} charge_{part} 0 v = 1e12*("),
+                selected_pwl("V(PAD,VSSIO)", iv_rows(table)),
+                ")",
+            );
+            lines.push(format!("Vcharge_{part} charge_{part} charge_{part}_c 0"));
+            lines.push(format!("Ccharge_{part} charge_{part}_c 0 1p"));
+            lines.push(format!("Fcharge_{part} PAD {rail} Vcharge_{part} 1"));
+        }
+    }
+
+    // Write the rail current and the remainder
+    if !strict {
+        let table = model
+            .rail_current
+            .as_ref()
+            .with_context(|| format!("model {:?} has no rail current", model.name))?;
+        lines.push("* Static VDDIO current".to_string());
+        source(
+            &mut lines,
+            "Brail VDDIO VSSIO i =".to_string(),
+            selected_pwl("V(PAD,VSSIO)", iv_rows(table)),
+            "",
+        );
+    }
+    if !strict && driven {
+        lines.push("* VDDIO current that the tables leave unexplained".to_string());
+        time_tables(&mut lines, "remainder", |edge, index| {
+            let found = remainders
+                .iter()
+                .find(|item| item.edge == edge && item.column == index)
+                .with_context(|| format!("model {:?}: no remainder for the {} edge", model.name, edge.name()))?;
+            Ok(found.rows())
+        })?;
+        lines.push("Bvddio_remainder VDDIO VSSIO i = V(remainder)".to_string());
+    }
+
+    // Write the input threshold
+    lines.push("* IN switches at the midpoint of Vinl and Vinh, with no hysteresis".to_string());
+    lines.push("Bin IN VSSIO v = V(PAD,VSSIO) > {vmid} ? 1 : 0".to_string());
+    lines.push(format!(".ends {name}"));
+    Ok(lines.join("\n") + "\n")
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::ibis::{Current, PadCharge, Pin};
+    use std::fs;
+    use std::path::PathBuf;
+    use std::process::Command;
+
+    const VCC: [f64; 3] = [3.3, 2.97, 3.63];
+    const R_PULLDOWN: [f64; 3] = [50.0, 70.0, 35.0];
+    const R_PULLUP: [f64; 3] = [55.0, 75.0, 40.0];
+    const C_VDDIO: [f64; 3] = [0.6e-12, 0.55e-12, 0.7e-12];
+    const C_GROUND: [f64; 3] = [0.4e-12, 0.35e-12, 0.45e-12];
+    const SPEED: [f64; 3] = [1.0, 1.3, 0.8];
+    const PULSE: [f64; 3] = [4e-3, 3e-3, 5e-3];
+    const STEP: f64 = 0.05e-12;
+    const WINDOW: f64 = 4.5e-9;
+    const R_FIXTURE: f64 = 50.0;
+
+    // Synthetic model
+
+    fn tmm(values: [f64; 3]) -> Tmm {
+        Tmm {
+            typ: values[0],
+            min: values[1],
+            max: values[2],
+        }
+    }
+
+    fn table(axis: &[f64], value: impl Fn(usize, f64) -> f64) -> IvTable {
+        let column = |index: usize| axis.iter().map(|&v| value(index, v)).collect();
+        IvTable {
+            v: axis.to_vec(),
+            typ: column(0),
+            min: column(1),
+            max: column(2),
+        }
+    }
+
+    fn axis(from: f64, to: f64, step: f64) -> Vec<f64> {
+        let count = ((to - from) / step).round() as usize;
+        (0..=count).map(|i| from + step * i as f64).collect()
+    }
+
+    fn smoothstep(t: f64, start: f64, end: f64) -> f64 {
+        let x = ((t - start) / (end - start)).clamp(0.0, 1.0);
+        x * x * x * (x * (6.0 * x - 15.0) + 10.0)
+    }
+
+    /// Known Ku and Kd of one edge and column.
+    fn known(edge: Edge, index: usize, open_drain: bool, t: f64) -> (f64, f64) {
+        let scale = SPEED[index] * 1e-9;
+        let on = smoothstep(t, 0.5 * scale, 2.5 * scale);
+        let off = 1.0 - smoothstep(t, 0.3 * scale, 2.0 * scale);
+        let (ku, kd) = match edge {
+            Edge::Rising => (on, off),
+            Edge::Falling => (off, on),
+        };
+        if open_drain {
+            (0.0, kd)
+        } else {
+            (ku, kd)
+        }
+    }
+
+    fn pulse(edge: Edge, index: usize, t: f64) -> f64 {
+        let centre = if edge == Edge::Rising { 0.6e-9 } else { 0.7e-9 } * SPEED[index];
+        let width = 0.15e-9 * SPEED[index];
+        PULSE[index] * (-((t - centre) / width).powi(2)).exp()
+    }
+
+    fn synthetic_model(open_drain: bool, nonlinear_charge: bool) -> Model {
+        let iv_axis = axis(-4.0, 8.0, 0.5);
+        let charge_axis = axis(-4.0, 8.0, 0.25);
+        // Make the capacitance rise by 30% (VDDIO) and 50% (ground) from 0 V to Vcc
+        let bend = if nonlinear_charge { 1.0 } else { 0.0 };
+        let charge = PadCharge {
+            vddio: table(&charge_axis, |i, v| C_VDDIO[i] * (v + 0.15 * bend * v * v / VCC[i])),
+            ground: table(&charge_axis, |i, v| C_GROUND[i] * (v + 0.25 * bend * v * v / VCC[i])),
+        };
+        let at_half = |i: usize| (C_VDDIO[i] * (1.0 + 0.15 * bend), C_GROUND[i] * (1.0 + 0.25 * bend));
+        Model {
+            name: "synthetic".to_string(),
+            model_type: if open_drain { "I/O_open_drain" } else { "I/O" }.to_string(),
+            polarity: "Non-Inverting".to_string(),
+            enable: Some("Active-Low".to_string()),
+            vinl: Some(1.2),
+            vinh: Some(1.8),
+            c_comp: tmm([0, 1, 2].map(|i| at_half(i).0 + at_half(i).1)),
+            c_comp_power_clamp: Some(tmm([0, 1, 2].map(|i| at_half(i).0))),
+            c_comp_gnd_clamp: Some(tmm([0, 1, 2].map(|i| at_half(i).1))),
+            temperature: tmm([25.0, 125.0, -55.0]),
+            voltage: tmm(VCC),
+            pulldown: Some(table(&iv_axis, |i, v| v / R_PULLDOWN[i])),
+            pullup: if open_drain {
+                None
+            } else {
+                Some(table(&iv_axis, |i, x| -x / R_PULLUP[i]))
+            },
+            gnd_clamp: Some(table(&iv_axis, |i, v| {
+                1e-9 * v + if v < -0.6 { (v + 0.6) / (5.0 + i as f64) } else { 0.0 }
+            })),
+            power_clamp: Some(table(&iv_axis, |i, x| {
+                2e-9 * x + if x < -0.6 { (-x - 0.6) / (6.0 + i as f64) } else { 0.0 }
+            })),
+            rail_current: Some(table(&iv_axis, |i, v| (2e-4 + 3e-5 * v) * [1.0, 0.8, 1.25][i])),
+            pad_charge: Some(charge),
+            ramp: None,
+            rising: Vec::new(),
+            falling: Vec::new(),
+        }
+    }
+
+    /// Pad current of the tables and the VDDIO current they draw, at one time.
+    fn currents(column: &Column, edge: Edge, open_drain: bool, t: f64, v: f64) -> (f64, f64) {
+        let (ku, kd) = known(edge, column.index, open_drain, t);
+        let pad = ku * column.pullup(v) + kd * column.pulldown(v) + column.gnd_clamp(v) + column.power_clamp(v);
+        let vddio = -ku * column.pullup(v) - column.power_clamp(v) + column.rail(v);
+        (pad, vddio)
+    }
+
+    /// Pad voltage on one fixture, integrated by RK4 from the DC level at t = 0.
+    fn integrate(column: &Column, edge: Edge, open_drain: bool, v_fixture: f64, steps: usize) -> Vec<f64> {
+        let slope = |t: f64, v: f64| {
+            let (pad, _) = currents(column, edge, open_drain, t, v);
+            ((v_fixture - v) / R_FIXTURE - pad) / column.capacitance(v)
+        };
+        let (mut low, mut high) = (-4.0, 8.0);
+        for _ in 0..200 {
+            let middle = 0.5 * (low + high);
+            let (pad, _) = currents(column, edge, open_drain, 0.0, middle);
+            if (v_fixture - middle) / R_FIXTURE - pad > 0.0 {
+                low = middle;
+            } else {
+                high = middle;
+            }
+        }
+        let mut v = 0.5 * (low + high);
+        let mut trace = Vec::with_capacity(steps + 1);
+        trace.push(v);
+        for n in 0..steps {
+            let t = n as f64 * STEP;
+            let k1 = slope(t, v);
+            let k2 = slope(t + 0.5 * STEP, v + 0.5 * STEP * k1);
+            let k3 = slope(t + 0.5 * STEP, v + 0.5 * STEP * k2);
+            let k4 = slope(t + STEP, v + STEP * k3);
+            v += STEP / 6.0 * (k1 + 2.0 * k2 + 2.0 * k3 + k4);
+            trace.push(v);
+        }
+        trace
+    }
+
+    /// Sample indices every `every` steps, the last step included.
+    fn samples(every: usize, steps: usize) -> Vec<usize> {
+        let mut indices: Vec<usize> = (0..=steps).step_by(every).collect();
+        if *indices.last().unwrap() != steps {
+            indices.push(steps);
+        }
+        indices
+    }
+
+    /// A file with the model's waveforms and composite currents filled in. `every` holds the
+    /// sample spacing in integration steps for the fixture to ground and the one to Vcc.
+    fn synthetic(open_drain: bool, nonlinear_charge: bool, every: (usize, usize)) -> File {
+        let mut model = synthetic_model(open_drain, nonlinear_charge);
+        let steps = (WINDOW / STEP).round() as usize;
+        let fixtures: Vec<([f64; 3], usize)> = if open_drain {
+            vec![(VCC, every.1)]
+        } else {
+            vec![([0.0; 3], every.0), (VCC, every.1)]
+        };
+        for edge in [Edge::Rising, Edge::Falling] {
+            let mut waveforms = Vec::new();
+            for (v_fixture, spacing) in &fixtures {
+                let indices = samples(*spacing, steps);
+                let t: Vec<f64> = indices.iter().map(|&n| n as f64 * STEP).collect();
+                let mut voltages: [Vec<f64>; 3] = Default::default();
+                let mut composite: [Vec<f64>; 3] = Default::default();
+                for index in 0..3 {
+                    let column = Column::new(&model, index, false).expect("synthetic column");
+                    let trace = integrate(&column, edge, open_drain, v_fixture[index], steps);
+                    for (&n, &time) in indices.iter().zip(&t) {
+                        let v = trace[n];
+                        let (pad, vddio) = currents(&column, edge, open_drain, time, v);
+                        let slope = ((v_fixture[index] - v) / R_FIXTURE - pad) / column.capacitance(v);
+                        voltages[index].push(v);
+                        composite[index].push(pulse(edge, index, time) + vddio - column.vddio_capacitance(v) * slope);
+                    }
+                }
+                let [typ, min, max] = voltages;
+                let [current_typ, current_min, current_max] = composite;
+                waveforms.push(Waveform {
+                    r_fixture: R_FIXTURE,
+                    v_fixture: tmm(*v_fixture),
+                    t,
+                    typ,
+                    min,
+                    max,
+                    composite: Some(Current {
+                        typ: current_typ,
+                        min: current_min,
+                        max: current_max,
+                    }),
+                });
+            }
+            match edge {
+                Edge::Rising => model.rising = waveforms,
+                Edge::Falling => model.falling = waveforms,
+            }
+        }
+        File {
+            file_name: "synthetic.ibs".to_string(),
+            file_rev: "0".to_string(),
+            source: "synthetic".to_string(),
+            notes: Vec::new(),
+            component: "synthetic".to_string(),
+            manufacturer: "synthetic".to_string(),
+            package: Package {
+                r: tmm([0.2, 0.15, 0.3]),
+                l: tmm([3e-9, 2e-9, 4e-9]),
+                c: tmm([0.5e-12, 0.4e-12, 0.7e-12]),
+            },
+            pins: vec![Pin {
+                name: "PAD".to_string(),
+                signal: "PAD".to_string(),
+                model: "synthetic".to_string(),
+            }],
+            model,
+        }
+    }
+
+    // ngspice
+
+    fn scratch(name: &str) -> PathBuf {
+        let folder = std::env::temp_dir().join(format!("efferent-playback-{}-{name}", std::process::id()));
+        let _ = fs::remove_dir_all(&folder);
+        fs::create_dir_all(&folder).expect("create scratch folder");
+        folder
+    }
+
+    /// Run a deck whose control block writes `out.txt` and return its columns by name.
+    fn ngspice(name: &str, deck: &str) -> Vec<(String, Vec<f64>)> {
+        ngspice_with(name, deck, None)
+    }
+
+    fn ngspice_with(name: &str, deck: &str, spiceinit: Option<&str>) -> Vec<(String, Vec<f64>)> {
+        let folder = scratch(name);
+        fs::write(folder.join("deck.sp"), deck).expect("write deck");
+        if let Some(text) = spiceinit {
+            fs::write(folder.join(".spiceinit"), text).expect("write .spiceinit");
+        }
+        let output = Command::new("ngspice")
+            .args(["-b", "deck.sp"])
+            .current_dir(&folder)
+            .output()
+            .expect("ngspice is on PATH");
+        let log = String::from_utf8_lossy(&output.stdout).to_string() + &String::from_utf8_lossy(&output.stderr);
+        assert!(output.status.success(), "ngspice failed on {name}:\n{log}");
+        for line in log.lines() {
+            let lower = line.to_ascii_lowercase();
+            assert!(
+                !lower.contains("error") && !lower.contains("warning"),
+                "ngspice on {name}: {line}"
+            );
+        }
+        let text =
+            fs::read_to_string(folder.join("out.txt")).unwrap_or_else(|_| panic!("{name} wrote no out.txt:\n{log}"));
+        let mut lines = text.lines();
+        let names: Vec<String> = lines
+            .next()
+            .expect("header")
+            .split_whitespace()
+            .map(str::to_string)
+            .collect();
+        let mut columns: Vec<(String, Vec<f64>)> = names.into_iter().map(|name| (name, Vec::new())).collect();
+        for line in lines {
+            for (column, field) in columns.iter_mut().zip(line.split_whitespace()) {
+                column.1.push(field.parse().expect("number"));
+            }
+        }
+        let _ = fs::remove_dir_all(&folder);
+        columns
+    }
+
+    fn column_of<'a>(columns: &'a [(String, Vec<f64>)], name: &str) -> &'a [f64] {
+        &columns
+            .iter()
+            .find(|(found, _)| found == name)
+            .unwrap_or_else(|| panic!("no column {name}"))
+            .1
+    }
+
+    fn expect_error<T>(result: Result<T>, words: &[&str]) {
+        let error = match result {
+            Ok(_) => panic!("expected an error naming {words:?}"),
+            Err(error) => format!("{error:#}"),
+        };
+        eprintln!("  refused as expected: {error}");
+        for word in words {
+            assert!(error.contains(word), "error {error:?} does not name {word:?}");
+        }
+    }
+
+    // Solver
+
+    #[test]
+    fn solver_recovers_known_coefficients() {
+        for open_drain in [false, true] {
+            let kind = if open_drain {
+                "open-drain, Kd alone"
+            } else {
+                "push-pull"
+            };
+            eprintln!("solver: {kind} Ku and Kd recovered within 1e-6 on uneven time points");
+            let file = synthetic(open_drain, false, (10, 13));
+            let solved = coefficients(&file, false).expect("solve");
+            assert_eq!(solved.len(), 6);
+            for item in &solved {
+                let mut worst: f64 = 0.0;
+                for (i, &t) in item.t.iter().enumerate() {
+                    let (ku, kd) = known(item.edge, item.column, open_drain, t);
+                    worst = worst.max((item.ku[i] - ku).abs()).max((item.kd[i] - kd).abs());
+                }
+                eprintln!(
+                    "  {} edge, {} column: {} points, worst error {worst:.2e}",
+                    item.edge.name(),
+                    COLUMN_NAMES[item.column],
+                    item.t.len()
+                );
+                assert!(worst < 1e-6, "worst error {worst:e}");
+                if open_drain {
+                    assert!(item.ku.iter().all(|&ku| ku == 0.0));
+                }
+            }
+        }
+
+        eprintln!("solver: a waveform that ends early is held at its last value");
+        let mut file = synthetic(false, false, (10, 13));
+        let short = &mut file.model.rising[1];
+        let keep = short.t.iter().filter(|&&t| t <= 4.0e-9).count();
+        for values in [&mut short.t, &mut short.typ, &mut short.min, &mut short.max] {
+            values.truncate(keep);
+        }
+        let composite = short.composite.as_mut().expect("composite");
+        for values in [&mut composite.typ, &mut composite.min, &mut composite.max] {
+            values.truncate(keep);
+        }
+        let solved = coefficients(&file, false).expect("solve");
+        let found = remainders(&file).expect("remainders");
+        for (item, remainder) in solved.iter().zip(&found).filter(|(item, _)| item.edge == Edge::Rising) {
+            let mut worst: f64 = 0.0;
+            let mut held = 0;
+            for (i, &t) in item.t.iter().enumerate() {
+                let (ku, kd) = known(item.edge, item.column, false, t);
+                worst = worst.max((item.ku[i] - ku).abs()).max((item.kd[i] - kd).abs());
+                held += usize::from(t > 4.0e-9);
+            }
+            let pulse_error = item.t.iter().zip(&remainder.mean).fold(0.0_f64, |m, (t, current)| {
+                m.max((current - pulse(item.edge, item.column, *t)).abs())
+            });
+            eprintln!("  {} column: {held} points past the end, worst error {worst:.2e}, remainder {pulse_error:.2e} A from the pulse", COLUMN_NAMES[item.column]);
+            assert!(held > 10 && worst < 1e-6 && pulse_error < 1e-6);
+            assert_eq!(remainder.fixtures[1].t.len(), keep);
+        }
+    }
+
+    #[test]
+    fn remainders_recover_the_pre_driver_pulse() {
+        eprintln!("remainder: both fixtures recover the pulse within 1e-9 A");
+        let file = synthetic(false, false, (4, 4));
+        let found = remainders(&file).expect("remainders");
+        for item in &found {
+            assert_eq!(item.fixtures.len(), 2);
+            let mut worst: f64 = 0.0;
+            for fixture in &item.fixtures {
+                for (t, current) in fixture.t.iter().zip(&fixture.current) {
+                    worst = worst.max((current - pulse(item.edge, item.column, *t)).abs());
+                }
+            }
+            let apart = item.fixtures[0]
+                .current
+                .iter()
+                .zip(&item.fixtures[1].current)
+                .fold(0.0_f64, |m, (a, b)| m.max((a - b).abs()));
+            eprintln!(
+                "  {} edge, {} column: worst {worst:.2e} A from the pulse, fixtures {apart:.2e} A apart",
+                item.edge.name(),
+                COLUMN_NAMES[item.column]
+            );
+            assert!(worst < 1e-9 && apart < 1e-9);
+            let mean = item.t.iter().zip(&item.mean).fold(0.0_f64, |m, (t, current)| {
+                m.max((current - pulse(item.edge, item.column, *t)).abs())
+            });
+            assert!(mean < 1e-9, "mean remainder {mean:e} from the pulse");
+        }
+
+        eprintln!("remainder: a flipped displacement term misses the pulse and splits the fixtures");
+        let flipped = remainders_with(&file, -1.0).expect("flipped remainders");
+        for item in &flipped {
+            let worst = item.fixtures[0]
+                .t
+                .iter()
+                .zip(&item.fixtures[0].current)
+                .fold(0.0_f64, |m, (t, current)| {
+                    m.max((current - pulse(item.edge, item.column, *t)).abs())
+                });
+            let apart = item.fixtures[0]
+                .current
+                .iter()
+                .zip(&item.fixtures[1].current)
+                .fold(0.0_f64, |m, (a, b)| m.max((a - b).abs()));
+            eprintln!(
+                "  {} edge, {} column: worst {worst:.2e} A, fixtures {apart:.2e} A apart",
+                item.edge.name(),
+                COLUMN_NAMES[item.column]
+            );
+            assert!(worst > 1e-5 && apart > 1e-5);
+        }
+
+        eprintln!("remainder: open-drain takes the fixture to Vcc alone");
+        let file = synthetic(true, false, (4, 4));
+        for item in remainders(&file).expect("open-drain remainders") {
+            assert_eq!(item.fixtures.len(), 1);
+            let worst = item.t.iter().zip(&item.mean).fold(0.0_f64, |m, (t, current)| {
+                m.max((current - pulse(item.edge, item.column, *t)).abs())
+            });
+            assert!(worst < 1e-9, "open-drain remainder {worst:e} from the pulse");
+        }
+    }
+
+    // Playback in ngspice
+
+    /// Worst pad error as a fraction of the swing, and worst VDDIO current error, of one instance.
+    struct Match {
+        column: usize,
+        fixture: usize,
+        edge: Edge,
+        voltage: f64,
+        current: f64,
+    }
+
+    /// Drive every column into every fixture of the file, both edges, and compare with the waveforms.
+    fn round_trip(name: &str, file: &File, text: &str, subckt: &str) -> Vec<Match> {
+        round_trip_with(name, file, text, subckt, None)
+    }
+
+    fn round_trip_with(name: &str, file: &File, text: &str, subckt: &str, spiceinit: Option<&str>) -> Vec<Match> {
+        let model = &file.model;
+        let t_rise = 1e-9;
+        let t_fall = t_rise + WINDOW + 1e-9;
+        let stop = t_fall + WINDOW + 0.5e-9;
+        let mut deck = format!("playback round trip\n{text}\n");
+        let mut vectors = Vec::new();
+        for index in 0..3 {
+            for (fixture, waveform) in model.rising.iter().enumerate() {
+                let tag = format!("{index}{fixture}");
+                let vcc = VCC[index];
+                let v_fixture = columns(waveform.v_fixture)[index];
+                deck += &format!("Vdd{tag} vdd{tag} 0 {vcc}\n");
+                deck += &format!(
+                    "X{tag} pad{tag} vdd{tag} 0 in{tag} {subckt} column={index} t_rise={t_rise:e} t_fall={t_fall:e}\n"
+                );
+                deck += &format!("Rfix{tag} pad{tag} fix{tag} {R_FIXTURE}\nVfix{tag} fix{tag} 0 {v_fixture}\n");
+                vectors.push(format!("v(pad{tag})"));
+                vectors.push(format!("i(vdd{tag})"));
+            }
+        }
+        deck += &format!(
+            ".control\nset wr_singlescale\nset wr_vecnames\ntran 2p {stop:e} 0 2p\nwrdata out.txt {}\n.endc\n.end\n",
+            vectors.join(" ")
+        );
+        let result = ngspice_with(name, &deck, spiceinit);
+        let time = column_of(&result, "time");
+
+        let mut found = Vec::new();
+        for index in 0..3 {
+            for fixture in 0..model.rising.len() {
+                let tag = format!("{index}{fixture}");
+                let pad = column_of(&result, &format!("v(pad{tag})"));
+                let supply = column_of(&result, &format!("i(vdd{tag})"));
+                for (edge, start, waveforms) in [
+                    (Edge::Rising, t_rise, &model.rising),
+                    (Edge::Falling, t_fall, &model.falling),
+                ] {
+                    let waveform = &waveforms[fixture];
+                    let voltages = match index {
+                        0 => &waveform.typ,
+                        1 => &waveform.min,
+                        _ => &waveform.max,
+                    };
+                    let composite = waveform.composite.as_ref().expect("composite");
+                    let currents = match index {
+                        0 => &composite.typ,
+                        1 => &composite.min,
+                        _ => &composite.max,
+                    };
+                    let swing = (voltages[voltages.len() - 1] - voltages[0]).abs();
+                    let mut voltage: f64 = 0.0;
+                    let mut current: f64 = 0.0;
+                    for (i, &t) in waveform.t.iter().enumerate() {
+                        let played = inside(time, pad, start + t);
+                        voltage = voltage.max((played - voltages[i]).abs() / swing);
+                        // Negate the supply current, which ngspice counts into its positive node
+                        let drawn = -inside(time, supply, start + t);
+                        current = current.max((drawn - currents[i]).abs());
+                    }
+                    found.push(Match {
+                        column: index,
+                        fixture,
+                        edge,
+                        voltage,
+                        current,
+                    });
+                }
+            }
+        }
+        found
+    }
+
+    fn report(matches: &[Match], file: &File, strict: bool) {
+        for item in matches {
+            let waveform = &file.model.rising[item.fixture];
+            let current = if strict {
+                String::new()
+            } else {
+                format!(", VDDIO current within {:.3e} A", item.current)
+            };
+            eprintln!(
+                "  {} column, fixture to {} V, {} edge: pad within {:.3}% of the swing{current}",
+                COLUMN_NAMES[item.column],
+                columns(waveform.v_fixture)[item.column],
+                item.edge.name(),
+                100.0 * item.voltage,
+            );
+        }
+    }
+
+    #[test]
+    fn playback_reproduces_the_waveforms_in_ngspice() {
+        eprintln!("round trip: every column into 50 ohm to ground and to Vcc, pad charge tables");
+        let file = synthetic(false, true, (600, 700));
+        let text = buffer(&file, false).expect("buffer");
+        let matches = round_trip("round_trip", &file, &text, "synthetic_buffer");
+        report(&matches, &file, false);
+        for item in &matches {
+            assert!(
+                item.voltage < 0.005,
+                "pad error {:.3}% of the swing",
+                100.0 * item.voltage
+            );
+            assert!(item.current < 1e-4, "VDDIO current error {:e} A", item.current);
+        }
+
+        eprintln!("round trip: the same in HSPICE mode");
+        let hspice = round_trip_with(
+            "hspice",
+            &file,
+            &text,
+            "synthetic_buffer",
+            Some(crate::ngspice::SPICEINIT),
+        );
+        for (item, plain) in hspice.iter().zip(&matches) {
+            assert!((item.voltage - plain.voltage).abs() < 1e-5 && (item.current - plain.current).abs() < 1e-6);
+        }
+
+        eprintln!("round trip: open-drain into 50 ohm to Vcc, Kd alone");
+        let open_drain = synthetic(true, true, (600, 700));
+        let text = buffer(&open_drain, false).expect("open-drain buffer");
+        assert!(!text.contains("Bpullup") && !text.contains("Bku"));
+        let matches = round_trip("open_drain", &open_drain, &text, "synthetic_buffer");
+        report(&matches, &open_drain, false);
+        for item in &matches {
+            assert!(
+                item.voltage < 0.005,
+                "pad error {:.3}% of the swing",
+                100.0 * item.voltage
+            );
+            assert!(item.current < 1e-4, "VDDIO current error {:e} A", item.current);
+        }
+
+        eprintln!("round trip: VDDIO charge returned to VSSIO misses the composite current");
+        let text = buffer(&file, false).expect("buffer");
+        let moved = text.replace("Fcharge_vddio PAD VDDIO", "Fcharge_vddio PAD VSSIO");
+        assert_ne!(moved, text);
+        let matches = round_trip("moved_charge", &file, &moved, "synthetic_buffer");
+        let worst = matches.iter().map(|item| item.current).fold(0.0, f64::max);
+        let pad = matches.iter().map(|item| item.voltage).fold(0.0, f64::max);
+        eprintln!(
+            "  pad still within {:.3}% of the swing, VDDIO current off by up to {worst:.3e} A",
+            100.0 * pad
+        );
+        assert!(pad < 0.005 && worst > 1e-3);
+
+        eprintln!("round trip: Ku and Kd exchanged miss the waveforms");
+        let solved = coefficients(&file, false).expect("coefficients");
+        let exchanged: Vec<Coefficients> = solved
+            .iter()
+            .map(|item| Coefficients {
+                ku: item.kd.clone(),
+                kd: item.ku.clone(),
+                ..item.clone()
+            })
+            .collect();
+        let found = remainders(&file).expect("remainders");
+        let text = render_buffer(&file.model, false, &exchanged, &found).expect("exchanged buffer");
+        let matches = round_trip("exchanged", &file, &text, "synthetic_buffer");
+        let closest = matches.iter().map(|item| item.voltage).fold(f64::INFINITY, f64::min);
+        eprintln!("  closest instance: {:.1}% of the swing", 100.0 * closest);
+        assert!(closest > 0.005);
+
+        eprintln!("round trip: strict variant with constant pad capacitance");
+        let file = synthetic(false, false, (600, 700));
+        let text = buffer(&file, true).expect("strict buffer");
+        assert!(!text.contains("Brail") && !text.contains("remainder") && !text.contains("ddt("));
+        let matches = round_trip("strict", &file, &text, "synthetic_buffer_strict");
+        report(&matches, &file, true);
+        for item in &matches {
+            assert!(
+                item.voltage < 0.005,
+                "pad error {:.3}% of the swing",
+                100.0 * item.voltage
+            );
+        }
+    }
+
+    /// Keep the waveform rows from `from` to `to`, so both ends of every table lie mid-edge.
+    fn slice(waveform: &Waveform, from: f64, to: f64) -> Waveform {
+        let keep: Vec<usize> = (0..waveform.t.len())
+            .filter(|&i| waveform.t[i] >= from && waveform.t[i] <= to)
+            .collect();
+        let take = |values: &[f64]| keep.iter().map(|&i| values[i]).collect::<Vec<f64>>();
+        let composite = waveform.composite.as_ref().map(|current| Current {
+            typ: take(&current.typ),
+            min: take(&current.min),
+            max: take(&current.max),
+        });
+        Waveform {
+            r_fixture: waveform.r_fixture,
+            v_fixture: waveform.v_fixture,
+            t: take(&waveform.t),
+            typ: take(&waveform.typ),
+            min: take(&waveform.min),
+            max: take(&waveform.max),
+            composite,
+        }
+    }
+
+    #[test]
+    fn time_tables_settle_and_stay_flat_past_both_ends() {
+        let mut file = synthetic(false, true, (600, 700));
+        for waveform in file.model.rising.iter_mut().chain(file.model.falling.iter_mut()) {
+            *waveform = slice(waveform, 0.8e-9, 1.2e-9);
+        }
+        let solved = coefficients(&file, false).expect("coefficients");
+        let found = remainders(&file).expect("remainders");
+
+        eprintln!("time tables: the last row holds the DC value, not the last solved sample");
+        for item in &solved {
+            let (ku_settled, kd_settled) = item.edge.settled();
+            let last = item.t.len() - 1;
+            for (rows, solved_values, settled) in [
+                (item.ku_rows(), &item.ku, ku_settled),
+                (item.kd_rows(), &item.kd, kd_settled),
+            ] {
+                assert_eq!(rows.len(), item.t.len() + 2);
+                assert_eq!(rows[0], (item.t[0] - GUARD, solved_values[0]));
+                assert_eq!(rows[last + 1], (item.t[last], settled));
+                assert_eq!(rows[last + 2], (item.t[last] + GUARD, settled));
+                assert!(
+                    (solved_values[last] - settled).abs() > 0.05,
+                    "the sliced edge has not settled, so the rule shows"
+                );
+                let first_slope = (solved_values[1] - solved_values[0]) / (item.t[1] - item.t[0]);
+                assert!(
+                    first_slope.abs() * 1e-9 > 1e-3,
+                    "the first segment slopes, so a missing guard row shows"
+                );
+            }
+        }
+
+        eprintln!("time tables: ngspice holds every table flat before its first and after its last point");
+        let (t_rise, t_fall, stop) = (2e-9, 10e-9, 15e-9);
+        let mut deck = format!(
+            "time table ends
+{}
+",
+            buffer(&file, false).expect("buffer")
+        );
+        let mut vectors = Vec::new();
+        for index in 0..3 {
+            deck += &format!(
+                "Vdd{index} vdd{index} 0 {}
+",
+                VCC[index]
+            );
+            deck += &format!("X{index} pad{index} vdd{index} 0 in{index} synthetic_buffer column={index} t_rise={t_rise:e} t_fall={t_fall:e}
+");
+            deck += &format!(
+                "Rfix{index} pad{index} 0 {R_FIXTURE}
+"
+            );
+            for node in [
+                "ku_rise",
+                "kd_rise",
+                "ku_fall",
+                "kd_fall",
+                "remainder_rise",
+                "remainder_fall",
+                "ku",
+                "kd",
+            ] {
+                vectors.push(format!("v(x{index}.{node})"));
+            }
+        }
+        deck += &format!(
+            ".control\nset wr_singlescale\nset wr_vecnames\ntran 10p {stop:e} 0 10p\nwrdata out.txt {}\n.endc\n.end\n",
+            vectors.join(" ")
+        );
+        let result = ngspice("table_ends", &deck);
+        let time = column_of(&result, "time");
+        let flat = |node: &str, from: f64, to: f64, expected: f64| {
+            let values = column_of(&result, node);
+            let mut count = 0;
+            for (t, value) in time.iter().zip(values) {
+                if *t >= from && *t <= to {
+                    count += 1;
+                    assert!(
+                        (value - expected).abs() <= 1e-9 + 1e-6 * expected.abs(),
+                        "{node} at {t:e} s reads {value}, not {expected}"
+                    );
+                }
+            }
+            assert!(count > 10, "{node}: only {count} points from {from:e} to {to:e} s");
+        };
+        for item in &solved {
+            let index = item.column;
+            let (first, last) = (item.t[0], item.t[item.t.len() - 1]);
+            let (start, suffix) = match item.edge {
+                Edge::Rising => (t_rise, "rise"),
+                Edge::Falling => (t_fall, "fall"),
+            };
+            let (ku_settled, kd_settled) = item.edge.settled();
+            let remainder = found
+                .iter()
+                .find(|r| r.edge == item.edge && r.column == index)
+                .expect("remainder");
+            for (node, head, tail) in [
+                ("ku", item.ku[0], ku_settled),
+                ("kd", item.kd[0], kd_settled),
+                ("remainder", remainder.mean[0], remainder.mean[remainder.mean.len() - 1]),
+            ] {
+                let name = format!("v(x{index}.{node}_{suffix})");
+                flat(&name, 0.0, start + first - 0.05e-9, head);
+                flat(&name, start + last + 0.05e-9, stop, tail);
+            }
+            eprintln!(
+                "  {} edge, {} column: flat from 0 to {:.2} ns and from {:.2} to {:.0} ns",
+                item.edge.name(),
+                COLUMN_NAMES[index],
+                1e9 * (start + first),
+                1e9 * (start + last),
+                1e9 * stop
+            );
+        }
+
+        eprintln!("time tables: Ku and Kd take the rising edge's tables until t_fall");
+        for index in 0..3 {
+            let rising = solved
+                .iter()
+                .find(|c| c.edge == Edge::Rising && c.column == index)
+                .expect("rising");
+            let last = rising.t[rising.t.len() - 1];
+            flat(
+                &format!("v(x{index}.ku)"),
+                t_rise + last + 0.05e-9,
+                t_fall - 0.05e-9,
+                1.0,
+            );
+            flat(
+                &format!("v(x{index}.kd)"),
+                t_rise + last + 0.05e-9,
+                t_fall - 0.05e-9,
+                0.0,
+            );
+            let falling = solved
+                .iter()
+                .find(|c| c.edge == Edge::Falling && c.column == index)
+                .expect("falling");
+            let last = falling.t[falling.t.len() - 1];
+            flat(&format!("v(x{index}.ku)"), t_fall + last + 0.05e-9, stop, 0.0);
+            flat(&format!("v(x{index}.kd)"), t_fall + last + 0.05e-9, stop, 1.0);
+        }
+    }
+
+    #[test]
+    fn column_selects_the_corner_tables() {
+        let file = synthetic(false, true, (600, 700));
+        let text = buffer(&file, false).expect("buffer");
+        let solved = coefficients(&file, false).expect("coefficients");
+        let found = remainders(&file).expect("remainders");
+        let mut deck = format!("column selection\n{text}\nVsweep sweep 0 0\n");
+        let mut vectors = Vec::new();
+        for index in 0..3 {
+            deck += &format!("Vdd{index} vdd{index} 0 {}\n", VCC[index]);
+            deck += &format!("E{index} drive{index} 0 sweep 0 1\nVsense{index} drive{index} pad{index} 0\n");
+            deck += &format!("X{index} pad{index} vdd{index} 0 in{index} synthetic_buffer column={index}\n");
+            vectors.extend([
+                format!("i(vsense{index})"),
+                format!("i(vdd{index})"),
+                format!("v(in{index})"),
+            ]);
+        }
+        deck += &format!(
+            ".control\nset wr_singlescale\nset wr_vecnames\ndc vsweep -5.05 9.05 0.25\nwrdata out.txt {}\n.endc\n.end\n",
+            vectors.join(" ")
+        );
+
+        for (mode, spiceinit) in [("plain", None), ("HSPICE", Some(crate::ngspice::SPICEINIT))] {
+            eprintln!(
+                "column: each column's pad and VDDIO currents from -5 V to 9 V, past every table end ({mode} mode)"
+            );
+            let result = ngspice_with(&format!("column_{mode}"), &deck, spiceinit);
+            let pad = column_of(&result, "v-sweep");
+            for index in 0..3 {
+                let column = Column::new(&file.model, index, false).expect("column");
+                let rising = solved
+                    .iter()
+                    .find(|c| c.edge == Edge::Rising && c.column == index)
+                    .expect("rising");
+                let remainder = found
+                    .iter()
+                    .find(|r| r.edge == Edge::Rising && r.column == index)
+                    .expect("remainder");
+                let (ku, kd) = (rising.ku[0], rising.kd[0]);
+                let into_pad = column_of(&result, &format!("i(vsense{index})"));
+                let supply = column_of(&result, &format!("i(vdd{index})"));
+                let logic = column_of(&result, &format!("v(in{index})"));
+                for (k, &v) in pad.iter().enumerate() {
+                    let expected =
+                        ku * column.pullup(v) + kd * column.pulldown(v) + column.gnd_clamp(v) + column.power_clamp(v);
+                    assert!(
+                        (into_pad[k] - expected).abs() <= 1e-9 + 1e-6 * expected.abs(),
+                        "{} column at {v} V: pad current {} A, expected {expected} A",
+                        COLUMN_NAMES[index],
+                        into_pad[k]
+                    );
+                    let vddio = -ku * column.pullup(v) - column.power_clamp(v) + column.rail(v) + remainder.mean[0];
+                    assert!(
+                        (-supply[k] - vddio).abs() <= 1e-9 + 1e-6 * vddio.abs(),
+                        "{} column at {v} V: VDDIO current {} A, expected {vddio} A",
+                        COLUMN_NAMES[index],
+                        -supply[k]
+                    );
+                    let high = v > 0.5 * (1.2 + 1.8);
+                    assert_eq!(logic[k], if high { 1.0 } else { 0.0 }, "IN at {v} V");
+                }
+
+                // Pick the pulldown current at 0.95 V out of the three columns
+                let k = pad.iter().position(|&v| (v - 0.95).abs() < 1e-9).expect("0.95 V point");
+                let own = into_pad[k];
+                let nearest = (0..3)
+                    .min_by(|&a, &b| {
+                        let distance = |c: usize| (own - 0.95 / R_PULLDOWN[c]).abs();
+                        distance(a).total_cmp(&distance(b))
+                    })
+                    .expect("three columns");
+                eprintln!(
+                    "  {} column: {:.4} mA at 0.95 V, the pulldown of the {} column",
+                    COLUMN_NAMES[index],
+                    1e3 * own,
+                    COLUMN_NAMES[nearest]
+                );
+                assert_eq!(nearest, index);
+                assert!((own - kd * 0.95 / R_PULLDOWN[index]).abs() < 1e-3 * own);
+            }
+        }
+    }
+
+    #[test]
+    fn package_selects_its_column() {
+        eprintln!("package: R_pkg, L_pkg and C_pkg of each column from AC currents at 1 GHz");
+        let file = synthetic(false, false, (600, 700));
+        let text = subcircuit(&file, false).expect("subcircuit");
+        assert!(text.contains(".subckt synthetic_buffer PAD VDDIO VSSIO IN column=0 t_rise=1n t_fall=101n"));
+        assert!(text.contains(".subckt synthetic_package DIE PIN VSSIO column=0"));
+        let mut deck = format!(
+            "package selection\n{}\n",
+            package("synthetic", &file.package).expect("package")
+        );
+        let mut vectors = Vec::new();
+        for index in 0..3 {
+            deck += &format!("Vseries{index} series{index} 0 dc 0 ac 1\nXseries{index} series{index} short{index} 0 synthetic_package column={index}\nVshort{index} short{index} 0 0\n");
+            deck += &format!("Vshunt{index} shunt{index} 0 dc 0 ac 1\nXshunt{index} open{index} shunt{index} 0 synthetic_package column={index}\n");
+            vectors.extend([format!("r{index}"), format!("l{index}"), format!("c{index}")]);
+        }
+        let mut control =
+            String::from(".control\nset wr_singlescale\nset wr_vecnames\nac lin 1 1g 1g\nlet w = 2*pi*frequency\n");
+        for index in 0..3 {
+            control += &format!(
+                "let z{index} = 1/i(vshort{index})\nlet r{index} = real(z{index})\nlet l{index} = imag(z{index})/w\n"
+            );
+            control += &format!("let c{index} = imag(-i(vshunt{index}))/w\n");
+        }
+        deck += &format!("{control}wrdata out.txt {}\n.endc\n.end\n", vectors.join(" "));
+        let result = ngspice("package", &deck);
+        for index in 0..3 {
+            let read = |name: &str| column_of(&result, &format!("{name}{index}"))[0];
+            let (r, l, c) = (read("r"), read("l"), read("c"));
+            eprintln!(
+                "  {} column: R {r:.4} ohm, L {:.4} nH, C {:.4} pF",
+                COLUMN_NAMES[index],
+                1e9 * l,
+                1e12 * c
+            );
+            let expected = [
+                columns(file.package.r)[index],
+                columns(file.package.l)[index],
+                columns(file.package.c)[index],
+            ];
+            for (found, wanted) in [r, l, c].into_iter().zip(expected) {
+                assert!((found - wanted).abs() < 1e-6 * wanted, "{found} against {wanted}");
+            }
+        }
+    }
+
+    #[test]
+    fn input_model_has_no_driver() {
+        eprintln!("input: clamps, pad charge, rail current and IN only");
+        let mut file = synthetic(false, false, (600, 700));
+        let model = &mut file.model;
+        model.model_type = "Input".to_string();
+        model.enable = None;
+        model.pullup = None;
+        model.pulldown = None;
+        model.rising.clear();
+        model.falling.clear();
+        assert!(coefficients(&file, false).expect("coefficients").is_empty());
+        for strict in [false, true] {
+            let text = buffer(&file, strict).expect("input buffer");
+            for absent in ["Bku", "Bkd", "Bpullup", "Bpulldown", "remainder"] {
+                assert!(!text.contains(absent), "{absent} in the input buffer");
+            }
+            for present in ["Bgnd_clamp", "Bpower_clamp", "Bin"] {
+                assert!(text.contains(present), "{present} missing from the input buffer");
+            }
+            assert_eq!(text.contains("Brail"), !strict);
+        }
+    }
+
+    #[test]
+    fn strict_takes_c_comp_as_written() {
+        eprintln!("strict: C_comp columns are typ, lowest and highest, as the file holds them");
+        let mut file = synthetic(false, false, (600, 700));
+        file.model.c_comp = tmm([1.0e-12, 1.2e-12, 0.9e-12]);
+        let text = buffer(&file, true).expect("strict buffer");
+        assert!(text.contains(".subckt synthetic_buffer_strict PAD VDDIO VSSIO IN column=0 t_rise=1n t_fall=101n"));
+        assert!(text.contains(".param c_comp={s0*1.0000000000e-12 + s1*9.0000000000e-13 + s2*1.2000000000e-12}"));
+        assert!(text.contains("Ccomp PAD VSSIO {c_comp}"));
+    }
+
+    #[test]
+    fn refusals_name_the_edge_and_time() {
+        let file = synthetic(false, false, (600, 700));
+
+        eprintln!("refusal: both fixtures at one voltage make a singular point");
+        let mut singular = file.clone();
+        let shared = 4200.0 * STEP;
+        let ground = &singular.model.rising[0];
+        let index = ground
+            .t
+            .iter()
+            .position(|&t| (t - shared).abs() < 1e-18)
+            .expect("shared point");
+        let value = ground.typ[index];
+        let vcc = &mut singular.model.rising[1];
+        let other = vcc
+            .t
+            .iter()
+            .position(|&t| (t - shared).abs() < 1e-18)
+            .expect("shared point");
+        vcc.typ[other] = value;
+        expect_error(
+            coefficients(&singular, false),
+            &["rising edge", "typ column", "t = 2.1e-10 s", "singular"],
+        );
+
+        eprintln!("refusal: a waveform value that is not a number");
+        let mut broken = file.clone();
+        broken.model.falling[1].max[10] = f64::NAN;
+        expect_error(
+            coefficients(&broken, false),
+            &["falling edge", "max column", "not finite"],
+        );
+        expect_error(subcircuit(&broken, true), &["falling edge", "not finite"]);
+
+        eprintln!("refusal: a pulldown row that is infinite");
+        let mut broken = file.clone();
+        broken.model.pulldown.as_mut().unwrap().min[12] = f64::INFINITY;
+        expect_error(
+            coefficients(&broken, false),
+            &["rising edge", "min column", "t = 0e0 s", "not finite"],
+        );
+
+        eprintln!("refusal: no pad charge outside the strict variant");
+        let mut bare = file.clone();
+        bare.model.pad_charge = None;
+        expect_error(subcircuit(&bare, false), &["no pad charge"]);
+        subcircuit(&bare, true).expect("strict variant needs no pad charge");
+    }
+}

@@ -8,7 +8,7 @@ use std::path::{Path, PathBuf};
 use anyhow::Result;
 
 use crate::case::Case;
-use crate::job::{Netlist, Session, Written};
+use crate::job::{Netlist, RoundTrip, Session, Written};
 
 fn si(value: f64, unit: &str) -> String {
     format!("{}{}", crate::ibis::format_si(value), unit)
@@ -22,6 +22,7 @@ pub fn write(
     netlist: &Netlist,
     sessions: &[Session],
     written: &[Written],
+    trips: &[RoundTrip],
     refused: &BTreeMap<String, String>,
     version: &str,
 ) -> Result<PathBuf> {
@@ -237,6 +238,37 @@ pub fn write(
                         si(edge.settle, "s")
                     )?;
                 }
+            }
+        }
+    }
+
+    // Playback round trip
+    if !trips.is_empty() {
+        writeln!(text, "\n## Playback round trip\n")?;
+        writeln!(
+            text,
+            "Each playback, built from the written file alone, drives its own 50 ohm fixtures at every column with a rising and then a falling edge. The pad voltage is compared with the written waveform (limit {}% of the column's VDDIO), the VDDIO current with the written [Composite Current] (limit the class's current bound, 5% of its largest VDDIO current at typ, floor 0.1 mA), and the settled pad with the load-line level of the written I-V tables (limit {}% of the swing).\n",
+            crate::round_trip::VOLTAGE_LIMIT_PCT,
+            crate::round_trip::SETTLE_LIMIT_PCT
+        )?;
+        writeln!(text, "| configuration | column | fixture | pad voltage (% of VDDIO) | VDDIO current | current bound | settled (% of swing) |")?;
+        writeln!(text, "|---|---|---|---|---|---|---|")?;
+        for trip in trips {
+            if trip.figures.is_empty() {
+                writeln!(text, "| {} | all | none | no waveform to play back | | | |", trip.configuration)?;
+            }
+            for figure in &trip.figures {
+                writeln!(
+                    text,
+                    "| {} | {} | {} | {:.3} | {} | {} | {:.3} |",
+                    trip.configuration,
+                    crate::round_trip::COLUMNS[figure.column],
+                    figure.fixture,
+                    figure.voltage_pct,
+                    si(figure.current, "A"),
+                    si(trip.current_bound, "A"),
+                    figure.settle_pct
+                )?;
             }
         }
     }

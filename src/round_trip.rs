@@ -96,6 +96,21 @@ fn fixture_name(waveform: &Waveform) -> &'static str {
     }
 }
 
+/// Every breakpoint of a column's tables on the pad-voltage axis, so that a load line between them is exact.
+pub fn breakpoints(tables: &CornerTables) -> Vec<f64> {
+    let vcc = tables.vcc;
+    let mut axis: Vec<f64> = Vec::new();
+    for curve in [tables.pulldown.as_ref(), Some(&tables.gnd_clamp)].into_iter().flatten() {
+        axis.extend(curve.x.iter().copied());
+    }
+    for curve in [tables.pullup.as_ref(), Some(&tables.power_clamp)].into_iter().flatten() {
+        axis.extend(curve.x.iter().map(|x| vcc - x));
+    }
+    axis.sort_by(|a, b| a.total_cmp(b));
+    axis.dedup();
+    axis
+}
+
 /// Round-trip runs of a model: every fixture at every column.
 pub fn plan(file: &File, playback: &Path, folder: &Path) -> Result<Vec<(Job, Run)>> {
     let model = &file.model;
@@ -185,7 +200,7 @@ pub fn figure(file: &File, run: &Run, folder: &Path) -> Result<Figure> {
 
     // Settled levels against the written I-V tables' load lines
     let tables = written_tables(file, run.column)?;
-    let axis: Vec<f64> = (0..=300).map(|step| -run.vcc + 3.0 * run.vcc * step as f64 / 300.0).collect();
+    let axis = breakpoints(&tables);
     let high = table::load_line(&axis, &state_current(&tables, true, &axis)?, run.r_fixture, run.v_fixture)?;
     let low = table::load_line(&axis, &state_current(&tables, false, &axis)?, run.r_fixture, run.v_fixture)?;
     let swing = (high - low).abs();
@@ -208,6 +223,20 @@ pub fn figure(file: &File, run: &Run, folder: &Path) -> Result<Figure> {
 #[cfg(test)]
 mod tests {
     use super::*;
+
+    #[test]
+    fn load_line_on_the_breakpoints_is_exact() {
+        eprintln!("round trip: a kinked pullup and a 50 ohm load meet where a hand calculation puts them");
+        let flat = Curve::new(vec![-10.0, 10.0], vec![0.0, 0.0]).unwrap();
+        // Pullup: -40 mA/V up to 1 V of Vcc - Vout, then -4 mA/V
+        let pullup = Curve::new(vec![-3.0, 0.0, 1.0, 6.0], vec![0.12, 0.0, -0.04, -0.06]).unwrap();
+        let tables = CornerTables { vcc: 3.0, pulldown: None, pullup: Some(pullup), gnd_clamp: flat.clone(), power_clamp: flat.clone(), rail: flat };
+        let axis = breakpoints(&tables);
+        let level = table::load_line(&axis, &state_current(&tables, true, &axis).unwrap(), 50.0, 0.0).unwrap();
+        // On the outer segment, -0.04 - 0.004 (Vcc - V - 1) = -V/50 gives V = 2.0 V
+        eprintln!("  level {:.9} V against 2.0 V by hand", level);
+        assert!((level - 2.0).abs() < 1e-9);
+    }
 
     #[test]
     fn current_bound_has_its_floor() {

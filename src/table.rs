@@ -327,6 +327,11 @@ impl Selection {
 /// because they would print as one value. An end is preferred as the value of
 /// its group, so the ends are written as swept.
 pub(crate) fn gather(own: &[Vec<f64>], ends: &[f64]) -> Candidates {
+    gather_within(own, ends, 0.0)
+}
+
+/// As `gather`, and points closer than `relative` of their own magnitude also share a candidate.
+pub(crate) fn gather_within(own: &[Vec<f64>], ends: &[f64], relative: f64) -> Candidates {
     let mut entries: Vec<(f64, Option<(usize, usize)>)> = ends.iter().map(|&x| (x, None)).collect();
     for (track, points) in own.iter().enumerate() {
         entries.extend(
@@ -349,7 +354,7 @@ pub(crate) fn gather(own: &[Vec<f64>], ends: &[f64]) -> Candidates {
     let mut groups: Vec<Vec<usize>> = own.iter().map(|points| vec![0; points.len()]).collect();
     for (value, owner) in entries {
         // Open a group or join the current one
-        if x.is_empty() || value - group_start > tolerance {
+        if x.is_empty() || value - group_start > tolerance.max(relative * group_start.abs()) {
             x.push(value);
             rep_is_end.push(owner.is_none());
             group_start = value;

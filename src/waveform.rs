@@ -2,7 +2,10 @@
 
 use anyhow::{bail, Result};
 
-use crate::table::{check_points, gather, interp, select_rows, Sample, Track};
+use crate::table::{check_points, gather_within, interp, select_rows, Sample, Track};
+
+/// Relative distance below which two written times may print alike.
+const PRINT_RESOLUTION: f64 = 1e-3;
 
 #[derive(Clone, Debug)]
 pub struct Edge {
@@ -112,7 +115,8 @@ fn reduce_tracks(edges: [&Edge; 3], currents: Option<[&[f64]; 3]>, t_end: f64, s
         .zip(&inside)
         .map(|(edge, indices)| indices.iter().map(|&index| edge.t[index]).collect())
         .collect();
-    let candidates = gather(&own, &[0.0, t_end]);
+    // Times closer than a thousandth of their value would print alike with four digits
+    let candidates = gather_within(&own, &[0.0, t_end], PRINT_RESOLUTION);
 
     // Measure in percent of each swing
     let tracks: Vec<Track> = edges

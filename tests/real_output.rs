@@ -321,6 +321,7 @@ fn c_comp_matches_a_charge_measurement() {
     let written = session("tt").run.capacitance.total;
     eprintln!("  dQ/dV {:.4e} F, C_comp {:.4e} F", measured, written);
     assert!((measured - written).abs() < 0.1 * written);
+
 }
 
 #[test]
@@ -576,4 +577,188 @@ fn every_written_model_is_read_by_the_peer() {
     let paths: Vec<&Path> = real().models.values().map(|written| written.path.as_path()).collect();
     let status = std::process::Command::new(python).arg(root().join("scripts/peer_ibis.py")).args(&paths).status().expect("peer reader starts");
     assert!(status.success());
+}
+
+#[test]
+fn every_model_reads_back_whole() {
+    eprintln!("real: the project's reader reads back every number of every model of the CI sample");
+    for (name, written) in &real().models {
+        let read = efferent_drive::reader::read(&written.path).unwrap_or_else(|error| panic!("{}: {:#}", name, error));
+        let numbers = efferent_drive::reader::agree(&written.file, &read).unwrap();
+        eprintln!("  {}: {} numbers agree", name, numbers);
+        assert!(numbers > 1000);
+        for waveform in written.file.model.rising.iter().chain(&written.file.model.falling) {
+            assert_eq!(waveform.composite.as_ref().expect("[Composite Current]").typ.len(), waveform.t.len());
+        }
+    }
+}
+
+#[test]
+fn composite_current_at_the_settled_high_level_by_hand() {
+    eprintln!("real: VDDIO current at the end of the rising edge into 50 ohm to ground against V/50 plus the rail current, every column");
+    let model = &real().written.file.model;
+    let waveform = model.rising.iter().find(|waveform| waveform.v_fixture.typ == 0.0).expect("ground fixture");
+    let current = waveform.composite.as_ref().unwrap();
+    let rail = model.rail_current.as_ref().unwrap();
+    let power = model.power_clamp.as_ref().unwrap();
+    let last = waveform.t.len() - 1;
+    for (column, (v, i, rail_column, power_column)) in [
+        (&waveform.typ, &current.typ, &rail.typ, &power.typ),
+        (&waveform.min, &current.min, &rail.min, &power.min),
+        (&waveform.max, &current.max, &rail.max, &power.max),
+    ]
+    .into_iter()
+    .enumerate()
+    {
+        let vcc = model.voltage.column(column);
+        let pad = v[last];
+        let by_hand = pad / 50.0 + table::interp(&rail.v, rail_column, pad) - table::interp(&power.v, power_column, vcc - pad);
+        eprintln!("  column {}: pad {:.4} V, written {:.4e} A, V/50 + rail {:.4e} A", column, pad, i[last], by_hand);
+        assert!((i[last] - by_hand).abs() < 0.01 * by_hand, "column {}", column);
+    }
+}
+
+#[test]
+fn switching_coefficients_end_at_their_dc_values() {
+    eprintln!("real: solved Ku at the end of each rising edge lies within 0.02 of 1, and Kd at the end of each falling edge within 0.02 of 1");
+    let coefficients = efferent_drive::playback::coefficients(&real().written.file, false).unwrap();
+    for set in &coefficients {
+        let last = set.t.len() - 1;
+        let (ku, kd) = (set.ku[last], set.kd[last]);
+        eprintln!("  {} edge, column {}: Ku {:.4}, Kd {:.4} at {:.3e} s", set.edge.name(), set.column, ku, kd, set.t[last]);
+        let (want_ku, want_kd) = set.edge.settled();
+        assert!((ku - want_ku).abs() < 0.02 && (kd - want_kd).abs() < 0.02);
+    }
+}
+
+#[test]
+fn fixture_remainders_agree_within_the_push_pull_bound() {
+    eprintln!("real: strong_fast's two fixtures leave composite-current remainders that agree within the push-pull current bound");
+    let file = &real().written.file;
+    let bound = efferent_drive::round_trip::current_bound(efferent_drive::round_trip::largest_typical_current(file).unwrap());
+    let mut missed = false;
+    for remainder in efferent_drive::playback::remainders(file).unwrap() {
+        assert_eq!(remainder.fixtures.len(), 2);
+        let (first, second) = (&remainder.fixtures[0], &remainder.fixtures[1]);
+        let worst = first.t.iter().zip(&first.current).map(|(&t, &i)| (i - table::interp(&second.t, &second.current, t)).abs()).fold(0.0, f64::max);
+        eprintln!("  {} edge, column {}: remainders {:.4e} A apart, bound {:.4e} A", remainder.edge.name(), remainder.column, worst, bound);
+        missed |= worst > bound;
+    }
+    listed_miss("fixture remainders of strong_fast", missed);
+}
+
+#[test]
+fn pad_charge_matches_a_charge_measurement_at_vddio() {
+    eprintln!("real: the VDDIO share of the pad charge at tt, 2/12 of Vcc, from the AC run, by hand from the written table and from a 10 mV step");
+    let real = real();
+    let case = &real.case;
+    let corner = case.corner("tt").unwrap();
+    let run = &session("tt").run;
+
+    // Below the input thresholds, where the rail current is flat and a step measures charge alone
+    let row = 2;
+    let bias = run.charge.v[row];
+    let ac = run.charge.capacitance[row].power;
+    let charge = real.written.file.model.pad_charge.as_ref().expect("pad charge");
+    let above = charge.vddio.v.iter().position(|v| *v > bias + 1e-6).unwrap();
+    let below = charge.vddio.v.iter().rposition(|v| *v < bias - 1e-6).unwrap();
+    let slope = (charge.vddio.typ[above] - charge.vddio.typ[below]) / (charge.vddio.v[above] - charge.vddio.v[below]);
+
+    let step = 0.01;
+    let models = Models::Kit { library: case.models_path().unwrap() };
+    let configuration = case.configuration(CONFIGURATION).unwrap();
+    let deck = deck::operating_point(case, configuration, corner, &models, &real.netlist.path, &real.pinout, bias, 0.0, corner.vccd, "step.txt").unwrap();
+    let deck = deck
+        .replace(&format!("vpad fixture 0 dc {}", deck::number(bias)), &format!("vpad fixture 0 dc {} pwl(0 {} 1n {} 2n {})", deck::number(bias), bias, bias, bias + step))
+        .replace("\nop\n", "\ntran 10p 60n 0 50p\n");
+    assert!(deck.contains("pwl(") && deck.contains("tran 10p"));
+    let job = Job { name: "op/step_low".into(), folder: root().join("target/real/op/step_low"), deck, outputs: vec!["step.txt".into()] };
+    let outcome = ngspice::run_all(&[job], 1, &real.options.cache).unwrap().remove(0).unwrap();
+    let data = parse::read_wrdata(&outcome.folder.join("step.txt")).unwrap();
+    let t = data.column("time").unwrap();
+    let vddio = efferent_drive::terminal::terminals(&data, &real.pinout).unwrap().vddio;
+    let settled = *vddio.last().unwrap();
+    let mut from_vddio = 0.0;
+    for index in 1..t.len() {
+        if t[index] <= 1e-9 {
+            continue;
+        }
+        from_vddio -= 0.5 * (vddio[index] + vddio[index - 1] - 2.0 * settled) * (t[index] - t[index - 1]);
+    }
+    let measured = from_vddio / step;
+    eprintln!("  at {:.3} V: AC {:.4e} F, written table rows {:.4} and {:.4} V give {:.4e} F, step {:.4e} F", bias, ac, charge.vddio.v[below], charge.vddio.v[above], slope, measured);
+    assert!((measured - ac).abs() < 0.1 * ac);
+    assert!((slope - ac).abs() < 0.1 * ac);
+}
+
+/// Play back models written to `folder` and return each configuration's round trip.
+fn round_trips_of(models: &[(&str, efferent_drive::ibis::File)], folder: &str) -> Vec<anyhow::Result<job::RoundTrip>> {
+    let real = real();
+    let build = root().join("target/real").join(folder);
+    let mut playbacks = Vec::new();
+    for (name, file) in models {
+        let mut file = file.clone();
+        file.file_name = format!("{}.ibs", name);
+        let path = build.join("ibis").join(&file.file_name);
+        std::fs::create_dir_all(path.parent().unwrap()).unwrap();
+        efferent_drive::ibis::write(&path, &file).unwrap();
+        playbacks.push(job::write_playback(&path, None, &build.join("playback")).unwrap());
+    }
+    let mut options = Options::new(&build, None);
+    options.cache = real.options.cache.clone();
+    job::round_trips(&playbacks, &options).unwrap()
+}
+
+/// A figure that misses its bound must stand in signoff/pending, and a listed figure that is met must leave it.
+fn listed_miss(key: &str, missed: bool) {
+    let pending = std::fs::read_to_string(root().join("signoff/pending")).unwrap();
+    let listed = pending.lines().any(|line| line.contains(key));
+    if missed {
+        assert!(listed, "{} misses and is not listed in signoff/pending", key);
+        eprintln!("  listed miss: {}", key);
+    } else {
+        assert!(!listed, "{} is met, so signoff/pending must not list it", key);
+    }
+}
+
+#[test]
+fn playback_round_trip_on_its_own_fixtures() {
+    eprintln!("real: every playback of the CI sample on its own fixtures: pad within 1% of VDDIO and settled within 0.5% of the load line (RV-4) at every column");
+    let models: Vec<(&str, efferent_drive::ibis::File)> = real().models.iter().map(|(name, written)| (name.as_str(), written.file.clone())).collect();
+    for trip in round_trips_of(&models, "round_trip") {
+        let trip = trip.unwrap();
+        trip.check().unwrap_or_else(|error| panic!("{}: {:#}", trip.configuration, error));
+        let worst = trip.figures.iter().map(|figure| figure.current).fold(0.0, f64::max);
+        eprintln!("  {}: worst VDDIO current {:.4e} A against {:.4e} A", trip.configuration, worst, trip.current_bound);
+        listed_miss(&format!("round trip VDDIO current of {}", trip.configuration), worst > trip.current_bound);
+    }
+}
+
+#[test]
+fn round_trip_catches_exchanged_fixtures_and_a_flipped_pulldown() {
+    eprintln!("real: strong_fast with its 50 ohm waveforms exchanged between the fixtures, and with [Pulldown] negated, fails the round trip");
+    let good = real().written.file.clone();
+    let mut exchanged = good.clone();
+    for waveforms in [&mut exchanged.model.rising, &mut exchanged.model.falling] {
+        let (first, second) = (waveforms[0].v_fixture, waveforms[1].v_fixture);
+        waveforms[0].v_fixture = second;
+        waveforms[1].v_fixture = first;
+    }
+    let mut flipped = good.clone();
+    let pulldown = flipped.model.pulldown.as_mut().unwrap();
+    for column in [&mut pulldown.typ, &mut pulldown.min, &mut pulldown.max] {
+        for value in column.iter_mut() {
+            *value = -*value;
+        }
+    }
+    for (trip, name) in round_trips_of(&[("exchanged", exchanged), ("flipped", flipped)], "faulty").into_iter().zip(["exchanged", "flipped"]) {
+        let error = match trip {
+            Ok(trip) => match trip.check() {
+                Ok(()) => panic!("{}: the round trip passed", name),
+                Err(error) => format!("{:#}", error),
+            },
+            Err(error) => format!("{:#}", error),
+        };
+        eprintln!("  {}: {}", name, error);
+    }
 }
