@@ -53,10 +53,10 @@ Each row is a failing case found in the plan or in the work, with what was done 
      - The ``dc`` line steps 3Vcc/99 and stops half a step past 2Vcc. Every sweep must hold exactly 100 rows with both ends within 1 mV of -Vcc and 2Vcc, a transient must end at its stop time, and the log is read for aborts and errors.
      - ``parse::tests``; ``deck::tests::sweep_axis_holds_one_hundred_points_at_every_corner`` (ngspice at each corner's Vcc, and a stop a whole step past 2Vcc giving 101 points); ``sweeps_run_from_minus_vcc_to_two_vcc`` at every corner; ``garbled_cached_result_stops_the_configuration``. Lowered-VDDIO sweeps are not built yet (ISSO).
    * - DR-9
-     - ngspice's ``pwl()`` extrapolates past its last point, so Ku(t) and Kd(t) drift.
+     - ngspice's ``pwl()`` extrapolates linearly past its last point, so Ku(t) and Kd(t) drift.
      - serious
-     - Not built yet.
-     - Not built yet (playback).
+     - Every time table of the playback has a flat guard row 1 s before its first point and 1 s after its last, and the last row holds the DC value.
+     - ``playback::tests::time_tables_settle_and_stay_flat_past_both_ends`` (ngspice reads every table past both ends, on tables cut mid-edge so their end segments slope).
    * - DR-10
      - The clamp split was stated twice in ways that disagreed.
      - minor
@@ -75,23 +75,38 @@ Each row is a failing case found in the plan or in the work, with what was done 
    * - SR-3
      - With all of C_comp tied to VSSIO the playback shows no displacement current at VDDIO on input edges.
      - serious
-     - The C_comp run now records the AC current of every terminal, and the model carries C_comp_power_clamp and C_comp_gnd_clamp, which sum to C_comp. Connecting them to VDDIO and VSSIO in the playback is not built yet.
-     - The closure check in ``characterise::analyse`` (the terminal shares must sum to the pad's capacitance within 1%); ``c_comp_matches_a_charge_measurement``; the playback part is not built yet.
+     - The model carries C_comp_power_clamp and C_comp_gnd_clamp, which sum to C_comp, and each corner's pad charge to VDDIO and to ground as commented tables. The playback splits the pad capacitance between VDDIO and VSSIO by the pad charge. The strict variant keeps C_comp alone.
+     - The closure check in ``characterise::analyse``; ``c_comp_matches_a_charge_measurement``; ``pad_charge_matches_a_charge_measurement_at_vddio`` (AC, written table and a 10 mV step at 0.55 V, tt); ``playback::tests::playback_reproduces_the_waveforms_in_ngspice`` (moving the VDDIO charge to VSSIO leaves the pad right and the VDDIO current 2.8 mA off).
    * - SR-4
      - The playback subcircuit contains the package, so the pad net cannot sit between buffer and package as it does on the transistor side.
      - serious
-     - Not built yet. The rule is in the playback's pending row: the playback ends at the die pad and the package is a second subcircuit.
-     - Not built yet (playback).
+     - The buffer ends at the die pad, and the package is a second subcircuit between DIE and PIN.
+     - ``playback::tests::package_selects_its_column``; the playback file of every written model.
    * - SR-5
      - Single-valued R_pin, L_pin and C_pin override the three-column [Package] values, so a board tool at max uses the typ inductance.
      - serious
-     - The pad pin is written with NA for R_pin, L_pin and C_pin, and its typ, min and max values go into [Package]. The playback reader is not built yet.
-     - ``ibis::tests::data_columns_never_hold_na``; the peer reader on every written file.
+     - The pad pin is written with NA for R_pin, L_pin and C_pin, and its typ, min and max values go into [Package]. The project's reader applies the IBIS rule that [Pin] values override [Package], so an NA pin takes its [Package] columns, and the playback's package takes what applies to the pad pin.
+     - ``ibis::tests::data_columns_never_hold_na``; ``reader::tests::pin_na_takes_the_package`` and ``pin_number_overrides_the_package``; the peer reader on every written file.
    * - RV-1
      - The staircases that replaced ``dc`` sweeps (WR-1) cost 48 to 71 s each, three to eight times a ``dc`` sweep, and were reported to miss the static current by 0.33 mA at ss, output high, 4.05 V (34.92 mA against 34.59 mA).
      - serious
      - The I-V sweeps are ``dc`` sweeps again, run with HSPICE mode left for their duration (WR-1). Rerun of 20 December 2026: the 0.33 mA is not a staircase error. The 34.59 mA ``dc`` figure comes from a deck run without the project's ``.spiceinit``, so the kit's models were read out of HSPICE mode (ngspice then warns that it ignores ``tref`` on the kit's generic resistors; the other differences were not traced), and such a deck gives 34.588 mA, the largest difference over that sweep (``scripts/probe_dc_mode.py build/runs/strong_fast/ss``). With the models read as the project reads them, ``dc`` gives 34.940 mA in either mode and the staircase 34.921 mA. Over all three sweeps and corners the staircases of the main job at commit 2dd4300 stayed within 244 uA of these ``dc`` sweeps (tt, output high, 4.6 V, of 307 mA), at most 1.6 times 0.1% of the current with a 0.1 mA floor. ``dc`` sweeps in and out of HSPICE mode differ by as much (up to 0.08% of the current at tt), within ngspice's default ``reltol`` of 0.1%.
      - ``output_high_at_ss_matches_an_operating_point_within_twenty_microamperes`` (0.06 uA apart; note that the staircase's 19 uA at this point would also pass 20 uA); ``driver_tables_match_single_operating_points`` at tt; the step times in ``doc/budgets.rst``; ``scripts/probe_dc_mode.py``.
+   * - RV-2
+     - The composite-current remainder keeps the pad's displacement current into VDDIO, so the two fixtures' remainders differ by several milliamperes.
+     - serious
+     - The remainder is formed after subtracting the displacement current of the VDDIO share of the pad charge on each fixture. After that the two strong_fast remainders still differ by up to 1.80 mA (rising edge, max column), just over the push-pull bound of 1.766 mA, so a load-dependent VDDIO current remains that one mean table cannot carry (WR-17). Listed in ``signoff/pending``.
+     - ``fixture_remainders_agree_within_the_push_pull_bound`` (a listed miss); the round-trip VDDIO figures in the report.
+   * - RV-3
+     - C_comp's min and max columns hold the lowest and highest values, so a playback at ss would take tt's split.
+     - serious
+     - The model keeps IBIS's C_comp ordering and carries each corner's pad charge as commented tables, which the playback reads. The strict variant uses C_comp alone, as written (at min that is tt's 568.7 fF).
+     - ``pad_charge_matches_a_charge_measurement_at_vddio``; ``playback::tests::strict_takes_c_comp_as_written``. The input_only proof at ss is not built yet.
+   * - RV-4
+     - A written waveform may end 0.5% of its swing short of its DC level, so Kd held at the last solved sample leaves a driver partly on for good.
+     - serious
+     - After each edge Ku and Kd hold their DC values. Each playback must settle within 0.5% of the swing of its load-line level on every fixture and column, or the configuration gets no model. The main job measured at most 0.006%.
+     - ``playback_round_trip_on_its_own_fixtures``; ``switching_coefficients_end_at_their_dc_values`` (solved values within 0.02 of the DC value at every edge's end); ``playback::tests::time_tables_settle_and_stay_flat_past_both_ends``.
    * - WR-1
      - A ``dc`` sweep of the pad at ss or ff needs dynamic gmin stepping at every point. The cause is ngspice's HSPICE compatibility mode, which the kit's models need: in it the ``dc`` loop solves every point as a new operating point from junction initialisation, where out of it each point starts from the one before. Rerun with the present session header by ``scripts/probe_dc_mode.py`` on 20 December 2026, one ngspice run per core: in HSPICE mode the output-low, output-high and disabled sweeps took 80, 84 and 71 s at tt (gmin stepping at 6 points in all), 335, 252 and 252 s at ss (300 times, at every point) and 744, 511 and 605 s at ff (300 times). Out of it they took 7, 6 and 6 s at tt with no gmin stepping, 14, 14 and 13 s at ss with gmin stepping once a sweep, and 38, 26 and 28 s at ff with gmin stepping at the first three points of each sweep.
      - serious
@@ -167,3 +182,28 @@ Each row is a failing case found in the plan or in the work, with what was done 
      - minor
      - None yet, because the playback that solves Ku is not built. The case stands in the playback's pending row.
      - The settle table of ``build/report/report.md``. The playback check is not built yet.
+   * - WR-16
+     - A waveform's time rows can lie closer than four printed digits resolve (171.19 ns and 171.25 ns both print as 171.2n), so strong_slow and open_drain_low were written with repeated time rows, which the writer's own check of the unrounded values did not see.
+     - serious
+     - Waveform rows closer than a thousandth of their own time share one candidate in the reduction, and the writer refuses any table whose printed axis does not rise.
+     - ``ibis::tests::rows_that_print_alike_are_refused``; ``every_model_reads_back_whole``.
+   * - WR-17
+     - One remainder table per edge cannot carry the VDDIO current of both fixtures. On their own fixtures the playbacks miss the written [Composite Current] by up to 1.50 mA for push-pull (bound 1.77 mA), 2.18 mA for weak_pullup (bound 0.172 mA) and 0.366 mA for open_drain_low (bound 0.158 mA, on its one fixture).
+     - serious
+     - None yet. The VDDIO current is reported against its bound and listed in ``signoff/pending`` per configuration, and it does not gate. The pad voltage and settle limits gate.
+     - ``playback_round_trip_on_its_own_fixtures`` (listed misses); the round-trip table of the report.
+   * - WR-18
+     - With trapezoidal integration the playback's displacement current rings from step to step, and the round trip's VDDIO error alternates in sign between table rows (0.72 mA for open_drain_low at typ).
+     - minor
+     - The round trip runs with gear integration and a 10 ps largest step, and the guide asks the same of any deck that uses the playback. open_drain_low at typ fell to 0.228 mA.
+     - The round-trip figures of the main job of 20 December 2026.
+   * - WR-19
+     - The two fixtures of an edge ended at different times (strong_fast rising: 149.9 ns to ground, 3.6 ns to Vcc), so Ku and Kd were solved past the shorter waveform's end with that waveform held 0.5% short of its DC level, and the playback stayed there.
+     - serious
+     - Both fixtures of an edge end together, where the slowest corner of the slower fixture has settled.
+     - ``playback_round_trip_on_its_own_fixtures`` (settled within 0.006%).
+   * - WR-20
+     - A 10 mV pad step at Vcc/2 gives a VDDIO share of 1.69 pF against 0.425 pF from the AC run, because the rail current is steep between the input thresholds and its change settles during the step.
+     - minor
+     - The VDDIO share is checked with the step at 0.55 V (tt), below the thresholds, where the step, the AC run and the written table agree within 6%.
+     - ``pad_charge_matches_a_charge_measurement_at_vddio``.

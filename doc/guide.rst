@@ -23,6 +23,8 @@ It prepares the netlist, runs one ngspice session per configuration and corner o
      - deck, ngspice log and results of one session
    * - ``build/ibis/<configuration>.ibs``
      - the model, and the writer's unrounded values in ``<configuration>.values.toml``
+   * - ``build/playback/<configuration>.sp``
+     - the ngspice playback of the model, built from the written file alone
    * - ``build/report/report.md``
      - corners, repairs, session times and every figure of every model
    * - ``build/cache/``
@@ -205,6 +207,66 @@ An edge must settle within 0.5% of its swing about the DC level that the corner'
 With OE_N high the drive-mode and slew pins make no measurable difference to C_comp. In the main job of 20 December 2026 the spread between configurations was below 0.2 aF at every corner.
 
 A model is written only when all three corners are present, the pin check of every corner passes, every written waveform ends within 2% of its swing of the DC level of the written I-V tables (IBIS Quality Specification, section 5.4.4), and the written clamp tables reproduce the disabled sweep within 1% of the current, with a floor of 0.1 mA.
+
+Supply current and pad charge
+-----------------------------
+
+Every [Rising Waveform] and [Falling Waveform] is followed by its [Composite Current]: the VDDIO terminal current, positive into the buffer, on the waveform's own time points, as IBIS version 6.0 defines the keyword and the IBIS Quality Specification asks in section 5.8 (a table after every waveform, over the same time range). The files are therefore written as IBIS 6.0. The rows of a waveform are picked where either the pad voltage or the VDDIO current of any corner errs most under linear interpolation, up to 100, and the report gives both reduction errors. Both fixtures of an edge end at the same time, where the slowest corner of the slower fixture has settled, because the playback solves its switching coefficients from the two together.
+
+The pad charge is measured with the driver off by an AC run at 13 pad biases per corner, 0 to Vcc in twelfths of Vcc. That step (0.25 to 0.30 V) is below half of the input buffer's hysteresis (0.53 to 0.63 V), so at least one bias lies between the thresholds at every corner. The terminal shares of the capacitance are integrated over pad voltage by the trapezoid rule from 0 V, and the charge to VDDIO and to ground is written per corner as two commented tables (``| [Pad Charge VDDIO]`` and ``| [Pad Charge GND]``) after the rail current. Between the thresholds the input buffer has gain, and the VDDIO share can be negative there (-93 fF at 0.417 Vcc at tt), while the total stays positive. C_comp keeps its IBIS ordering, lowest in min and highest in max.
+
+Every written file is read back by the project's own IBIS reader, and every number is compared with the writer's unrounded value within the four-digit rounding. The main job stops a configuration whose file does not read back. Two rows that would print alike with four digits are refused by the writer.
+
+Playback
+--------
+
+``build/playback/<configuration>.sp`` is written by the main job and by ``efferent-drive playback``, from the written ``.ibs`` file alone. It holds three subcircuits.
+
+.. list-table::
+   :header-rows: 1
+
+   * - subcircuit
+     - ports
+     - parameters
+   * - ``<model>_buffer``
+     - PAD (die pad), VDDIO, VSSIO, IN
+     - ``column`` (0 typ, 1 min, 2 max), ``t_rise`` and ``t_fall`` (input edge times)
+   * - ``<model>_buffer_strict``
+     - PAD, VDDIO, VSSIO, IN
+     - as above
+   * - ``<model>_package``
+     - DIE, PIN, VSSIO
+     - ``column``
+
+The buffer contains the four I-V tables as behavioural current sources (the pullup and power clamp referred to VDDIO), the switching coefficients Ku(t) and Kd(t) of each edge, the rail current, the composite-current remainder and the pad capacitance. Ku and Kd are solved at every time point from the two 50 ohm waveforms of the edge (open-drain: Kd alone from the Vcc fixture). After each edge they hold their DC values, and every time table has a flat guard row 1 s before its first point and 1 s after its last, because ngspice's ``pwl()`` extrapolates. The remainder is the written [Composite Current] less the VDDIO current of the pullup, the power clamp, the rail current and the displacement current of the VDDIO share of the pad charge, averaged over the two fixtures. The pad charge tables split the pad capacitance between VDDIO and VSSIO. The strict variant ignores the commented tables and uses C_comp alone, from PAD to VSSIO, as written. IN is a 0 V or 1 V copy of the pad against the midpoint of Vinl and Vinh, without hysteresis. The package subcircuit has R_pkg and L_pkg in series from DIE to PIN and C_pkg from PIN to VSSIO, with the values that apply to the pad pin ([Pin] NA takes [Package]).
+
+To use it, include the file and place the buffer and the package in series::
+
+    .include "build/playback/strong_fast.sp"
+    xbuf die vddio 0 in strong_fast_buffer column=0 t_rise=1n t_fall=51n
+    xpkg die pin 0 strong_fast_package column=0
+
+Run it with a largest time step of 10 ps and gear integration. The behavioural tables set no time breakpoints of their own, and with trapezoidal integration the displacement current rings from step to step (the VDDIO error of the round trip falls from 2.13 mA to 1.46 mA on strong_fast at max with gear).
+
+The main job plays every model back on its own 50 ohm fixtures at every column and compares the pad voltage with the written waveform and the VDDIO current with the written [Composite Current].
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - limit
+     - reason
+   * - pad voltage
+     - 1% of the column's VDDIO
+     - a fifth of the proof's pad-voltage bound, because the playback must reproduce the data it was solved from; exchanged fixtures give 132%
+   * - settled pad
+     - 0.5% of the swing from the load-line level of the written I-V tables
+     - the settle band of the characterisation (RV-4); a negated [Pulldown] has no single load-line level and fails
+   * - VDDIO current
+     - the class's current bound, 5% of its largest VDDIO current at typ, floor 0.1 mA
+     - the proof's current bound, taken from the written typ [Composite Current] tables until the proof measures it on its own loads
+
+A configuration that misses the pad-voltage or settle limit gets no model. The VDDIO current misses its limit for weak_pullup and open_drain_low, so it is reported and listed in ``signoff/pending`` and does not gate yet. On the same 601 ns fixture transient, one core each, the playback took 2.6 s (10 ps steps) and the transistor pad 38.1 s after 12.6 s of loading (1 ns largest step), about 15 times as long (runs of 20 December 2026, strong_fast at tt, 50 ohm to ground).
 
 Sign-off
 --------

@@ -12,6 +12,8 @@ Run the main job, which writes `build/ibis/<configuration>.ibs` and `build/repor
 cargo run --release -- run tests/cases/gpiov2.toml
 ```
 
+The main job also writes `build/playback/<configuration>.sp`, an ngspice playback of each model built from its `.ibs` file alone; `cargo run --release -- playback` writes it again from the models of the last main job.
+
 Run the tests, which make the Python environment of the peer reader in `.venv` the first time:
 
 ```
@@ -22,7 +24,7 @@ bash tests/run
 
 ## Peer reader
 
-Every written file is read back with ecdtools, and every number that it reads is compared with the writer's own unrounded value (`scripts/peer_ibis.py`). ecdtools stands in for PyBIS, which no package index serves under that name (the PyPI package `pybis` is an unrelated openBIS client). ecdtools does not read [Composite Current], [ISSO PU], [ISSO PD] or [Model Spec], and the script says so each time it runs.
+Every written file is read back with ecdtools, and every number that it reads is compared with the writer's own unrounded value (`scripts/peer_ibis.py`). ecdtools stands in for PyBIS, which no package index serves under that name (the PyPI package `pybis` is an unrelated openBIS client). ecdtools does not read [Composite Current], [ISSO PU], [ISSO PD] or [Model Spec], and the script says so each time it runs. The project's own reader (`src/reader.rs`) reads back every number of every written file, [Composite Current] and the commented tables included.
 
 ## Documents
 
