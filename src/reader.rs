@@ -131,21 +131,30 @@ const KEYWORDS: [(Keyword, &str); 21] = [
     (Keyword::End, "[End]"),
 ];
 
+/// The entry of a bracketed name, matched as IBIS matches keywords.
+fn entry_named<T: Copy>(entries: &[(T, &'static str)], name: &str) -> Option<T> {
+    let wanted = normal(name);
+    entries
+        .iter()
+        .find(|(_, title)| normal(&title[1..title.len() - 1]) == wanted)
+        .map(|(entry, _)| *entry)
+}
+
+fn title_of<T: Copy + PartialEq>(entries: &[(T, &'static str)], wanted: T) -> &'static str {
+    entries
+        .iter()
+        .find(|(entry, _)| *entry == wanted)
+        .map(|(_, title)| *title)
+        .expect("every entry is listed with its title")
+}
+
 impl Keyword {
     fn find(name: &str) -> Option<Keyword> {
-        let wanted = normal(name);
-        KEYWORDS
-            .iter()
-            .find(|(_, title)| normal(&title[1..title.len() - 1]) == wanted)
-            .map(|(keyword, _)| *keyword)
+        entry_named(&KEYWORDS, name)
     }
 
     fn title(self) -> &'static str {
-        KEYWORDS
-            .iter()
-            .find(|(keyword, _)| *keyword == self)
-            .map(|(_, title)| *title)
-            .expect("every keyword is listed in KEYWORDS")
+        title_of(&KEYWORDS, self)
     }
 
     fn repeats(self) -> bool {
@@ -192,19 +201,11 @@ impl Marker {
         if !rest.trim().is_empty() {
             return None;
         }
-        let wanted = normal(name);
-        MARKERS
-            .iter()
-            .find(|(_, title)| normal(&title[1..title.len() - 1]) == wanted)
-            .map(|(marker, _)| *marker)
+        entry_named(&MARKERS, name)
     }
 
     fn title(self) -> &'static str {
-        MARKERS
-            .iter()
-            .find(|(marker, _)| *marker == self)
-            .map(|(_, title)| *title)
-            .expect("every marker is listed in MARKERS")
+        title_of(&MARKERS, self)
     }
 }
 
