@@ -86,6 +86,13 @@ The previous run, of strong_fast alone: ``efferent-drive --build /tmp/measure ru
 
 The staircases that the ``dc`` sweeps replace took 48 to 71 s each (run of 19 December 2026, cache keys ``0e38de3e``, ``2349adbc``, ``f46f2114``), and whole sessions 283 s (tt), 304 s (ss) and 324 s (ff). In HSPICE mode a ``dc`` sweep took 71 to 84 s at tt, 252 to 335 s at ss and 511 to 744 s at ff (``scripts/probe_dc_mode.py``, runs of 20 December 2026, design review WR-1).
 
+Pad charge and playback
+-----------------------
+
+The pad charge adds 13 AC runs to every session. In the main job of 20 December 2026 at commit 0604472 (all five configurations, eight sessions at a time while two builds ran on the same machine) each took 1 to 2 s at tt and 7 to 13 s at ff, and the sessions grew to 205 to 240 s at tt and 373 to 507 s at ff for the driven configurations (strong_fast ff, for example, from 328 s to 507 s). In the CI run of commit dbaa69c on 2 cores the CI sample's sessions took 177, 217 and 354 s (strong_fast at tt, ss and ff), 157, 229 and 364 s (weak_pullup), 140, 210 and 378 s (open_drain_low) and 105, 139 and 221 s (input_only), 2671 s in all, 45 core-minutes against the budget of 40.
+
+A round-trip run of one playback on one fixture (both edges, about 200 ns, 10 ps largest step, gear) takes 1 to 4 s. On the same 601 ns fixture transient as the transistor pad (strong_fast at tt, 50 ohm to ground, both edges), one core each, the playback took 2.6 s and the transistor pad 38.1 s after 12.6 s of loading, about 15 times as long (runs of 20 December 2026 from ``build/round_trip/strong_fast/typ_gnd/deck.sp`` with its edge times moved, and from the tt session deck with every step but that fixture's edges removed).
+
 Sign-off bench
 --------------
 
@@ -113,4 +120,4 @@ Run: ``efferent-drive measure-repair --scratch /tmp/repair-scratch`` on 19 Decem
 CI
 --
 
-The budget is 60 minutes on a 2-core machine. The CI time and its core count are given in the closing note of each change, because CI itself runs on a clean checkout. The CI sample is strong_fast, weak_pullup, open_drain_low and input_only, each at tt, ss and ff. The test command characterises it once (the runs land in ``build/cache``), the main job takes every run from the cache, and ``signoff run`` reruns the high-impedance sweep of each of the four at each corner from signoff's own header and netlist, with the three corners at once.
+The budget is 60 minutes on a 2-core machine. The CI time and its core count are given in the closing note of each change, because CI itself runs on a clean checkout. ``.ci/run`` on a clean clone of commit dbaa69c took 33 min 5 s on 2 cores (``taskset -c 0,1``), of which the test command took about 28 min. The CI sample is strong_fast, weak_pullup, open_drain_low and input_only, each at tt, ss and ff. The test command characterises it once (the runs land in ``build/cache``), the main job takes every run from the cache, and ``signoff run`` reruns the high-impedance sweep of each of the four at each corner from signoff's own header and netlist, with the three corners at once.
