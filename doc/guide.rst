@@ -211,7 +211,7 @@ A model is written only when all three corners are present, the pin check of eve
 Supply current and pad charge
 -----------------------------
 
-Every [Rising Waveform] and [Falling Waveform] is followed by its [Composite Current]: the VDDIO terminal current, positive into the buffer, on the waveform's own time points, as IBIS version 6.0 defines the keyword and the IBIS Quality Specification asks in section 5.8 (a table after every waveform, over the same time range). The files are therefore written as IBIS 6.0. The rows of a waveform are picked where either the pad voltage or the VDDIO current of any corner errs most under linear interpolation, up to 100, and the report gives both reduction errors. Both fixtures of an edge end at the same time, where the slowest corner of the slower fixture has settled, because the playback solves its switching coefficients from the two together.
+Every [Rising Waveform] and [Falling Waveform] is followed by its [Composite Current]: the VDDIO terminal current, positive into the buffer, on the waveform's own time points, as IBIS version 6.0 defines the keyword and the IBIS Quality Specification asks in section 5.8 (a table after every waveform, over the same time range). The files are therefore written as IBIS 6.0. Three quarters of a waveform's rows are picked where the pad voltage of any corner errs most under linear interpolation, and the rest where either the voltage or the VDDIO current errs most, up to 100 rows in all. The report gives both reduction errors. Both fixtures of an edge end at the same time, where the slowest corner of the slower fixture has settled, because the playback solves its switching coefficients from the two together.
 
 The pad charge is measured with the driver off by an AC run at 13 pad biases per corner, 0 to Vcc in twelfths of Vcc. That step (0.25 to 0.30 V) is below half of the input buffer's hysteresis (0.53 to 0.63 V), so at least one bias lies between the thresholds at every corner. The terminal shares of the capacitance are integrated over pad voltage by the trapezoid rule from 0 V, and the charge to VDDIO and to ground is written per corner as two commented tables (``| [Pad Charge VDDIO]`` and ``| [Pad Charge GND]``) after the rail current. Between the thresholds the input buffer has gain, and the VDDIO share can be negative there (-93 fF at 0.417 Vcc at tt), while the total stays positive. C_comp keeps its IBIS ordering, lowest in min and highest in max.
 
@@ -246,9 +246,9 @@ To use it, include the file and place the buffer and the package in series::
     xbuf die vddio 0 in strong_fast_buffer column=0 t_rise=1n t_fall=51n
     xpkg die pin 0 strong_fast_package column=0
 
-Run it with a largest time step of 10 ps and gear integration. The behavioural tables set no time breakpoints of their own, and with trapezoidal integration the displacement current rings from step to step (the VDDIO error of the round trip falls from 2.13 mA to 1.46 mA on strong_fast at max with gear).
+Run it with a largest time step of 10 ps and gear integration. The behavioural tables set no time breakpoints of their own, and with trapezoidal integration the displacement current rings from step to step (compared at the table rows, the round trip's VDDIO error of open_drain_low at typ fell from 0.72 mA to 0.23 mA with gear).
 
-The main job plays every model back on its own 50 ohm fixtures at every column and compares the pad voltage with the written waveform and the VDDIO current with the written [Composite Current].
+The main job plays every model back on its own 50 ohm fixtures at every column and compares the pad voltage with the written waveform and the VDDIO current with the written [Composite Current], at every time point of the run, with the tables read by linear interpolation.
 
 .. list-table::
    :header-rows: 1

@@ -166,17 +166,27 @@ fn fill(values: &[(&str, String)]) -> Result<String> {
     Ok(text)
 }
 
-/// Worst pad-voltage and VDDIO-current error of a run over one written edge, and the run's level at `settled`.
+/// Worst pad-voltage and VDDIO-current error of a run over one written edge.
 fn edge_errors(t: &[f64], v: &[f64], i: &[f64], waveform: &Waveform, column: usize, at: f64) -> Result<(f64, f64)> {
     let current = waveform.composite.as_ref().context("the waveform has no [Composite Current]")?;
     let written_v = column_of([&waveform.typ, &waveform.min, &waveform.max], column);
     let written_i = column_of([&current.typ, &current.min, &current.max], column);
+    // Every time point of the run within the table, against the table read as a simulator reads it
+    let end = at + waveform.t[waveform.t.len() - 1];
     let mut voltage: f64 = 0.0;
     let mut amps: f64 = 0.0;
-    for (row, &time) in waveform.t.iter().enumerate() {
-        let when = at + time;
-        voltage = voltage.max((table::interp(t, v, when) - written_v[row]).abs());
-        amps = amps.max((table::interp(t, i, when) - written_i[row]).abs());
+    let mut compared = 0;
+    for index in 0..t.len() {
+        if t[index] < at || t[index] > end {
+            continue;
+        }
+        let time = t[index] - at;
+        voltage = voltage.max((v[index] - table::interp(&waveform.t, written_v, time)).abs());
+        amps = amps.max((i[index] - table::interp(&waveform.t, written_i, time)).abs());
+        compared += 1;
+    }
+    if compared < waveform.t.len() {
+        bail!("the round trip holds {} time points within a table of {} rows", compared, waveform.t.len());
     }
     if !(voltage.is_finite() && amps.is_finite()) {
         bail!("the round trip gives no finite error");

@@ -6,6 +6,8 @@ use crate::table::{check_points, gather_within, interp, select_rows, Sample, Tra
 
 /// Relative distance below which two written times may print alike.
 const PRINT_RESOLUTION: f64 = 1e-3;
+/// Share of a waveform's rows that the pad voltage picks before the VDDIO current takes part, in percent.
+const VOLTAGE_SHARE_PCT: usize = 75;
 
 #[derive(Clone, Debug)]
 pub struct Edge {
@@ -166,7 +168,10 @@ fn reduce_tracks(edges: [&Edge; 3], currents: Option<[&[f64]; 3]>, t_end: f64, s
         }
     }
 
-    let selection = select_rows(&candidates.x, &candidates.ends, &tracks, max_rows);
+    // Rows for the pad voltage first, so that current ringing cannot starve it, then the rest for both
+    let voltage_rows = if tracks.len() > 3 { (max_rows * VOLTAGE_SHARE_PCT / 100).max(2) } else { max_rows };
+    let first = select_rows(&candidates.x, &candidates.ends, &tracks[..3], voltage_rows);
+    let selection = select_rows(&candidates.x, &first.rows, &tracks, max_rows);
     let (t, columns, worst_pct) = selection.picked(&candidates.x, &tracks);
     let current_column = |index: usize| -> Vec<f64> {
         match tracks.get(3 + index) {
