@@ -95,7 +95,7 @@ Each row is a failing case found in the plan or in the work, with what was done 
    * - RV-2
      - The composite-current remainder keeps the pad's displacement current into VDDIO, so the two fixtures' remainders differ by several milliamperes.
      - serious
-     - The remainder is formed after subtracting the displacement current of the VDDIO share of the pad charge on each fixture. After that the two strong_fast remainders still differ by up to 2.93 mA (rising edge, max column) against the push-pull bound of 1.766 mA, so a load-dependent VDDIO current remains that one mean table cannot carry (WR-17). Listed in ``signoff/pending``.
+     - The remainder is formed after subtracting the displacement current of the VDDIO share of the pad charge on each fixture. After that the two strong_fast remainders still differ by up to 2.93 mA (rising edge, max column, test run of 20 December 2026 at commit 02dbf9b) against the push-pull bound of 1.766 mA, so a load-dependent VDDIO current remains that one mean table cannot carry (WR-17). Listed in ``signoff/pending``.
      - ``fixture_remainders_agree_within_the_push_pull_bound`` (a listed miss); the round-trip VDDIO figures in the report.
    * - RV-3
      - C_comp's min and max columns hold the lowest and highest values, so a playback at ss would take tt's split.
@@ -188,7 +188,7 @@ Each row is a failing case found in the plan or in the work, with what was done 
      - Waveform rows closer than a thousandth of their own time share one candidate in the reduction, and the writer refuses any table whose printed axis does not rise.
      - ``ibis::tests::rows_that_print_alike_are_refused``; ``every_model_reads_back_whole``.
    * - WR-17
-     - One remainder table per edge cannot carry the VDDIO current of both fixtures. Compared at every time point of the run, the playbacks on their own fixtures miss the written [Composite Current] by up to 1.67 mA for push-pull (bound 1.766 mA), 2.17 mA for weak_pullup (bound 0.172 mA) and 1.06 mA for open_drain_low (bound 0.158 mA, on its one fixture).
+     - One remainder table per edge cannot carry the VDDIO current of both fixtures. Compared at every time point of the run (main job of 20 December 2026 at commit 02dbf9b), the playbacks on their own fixtures miss the written [Composite Current] by up to 1.67 mA for push-pull (bound 1.766 mA), 2.17 mA for weak_pullup (bound 0.172 mA) and 1.06 mA for open_drain_low (bound 0.158 mA, on its one fixture).
      - serious
      - None yet. The VDDIO current is reported against its bound and listed in ``signoff/pending`` per configuration, and it does not gate. The pad voltage and settle limits gate.
      - ``playback_round_trip_on_its_own_fixtures`` (listed misses); the round-trip table of the report.
@@ -216,14 +216,14 @@ Each row is a failing case found in the plan or in the work, with what was done 
      - The round trip read the playback only at the table's rows, so a VDDIO miss between rows went unreported: strong_fast at max, Vcc fixture, drew 4.02 mA at 3.6 ns where the table and the transistor read 1.32 mA, and the report gave 1.46 mA.
      - serious
      - The round trip compares every time point of the run with the written table read by linear interpolation.
-     - ``playback_round_trip_on_its_own_fixtures``; the round-trip table of the report.
+     - ``playback_round_trip_on_its_own_fixtures``; the round-trip table of the report; ``scripts/probes/dense_round_trip.py`` on the main job's build folder.
    * - WR-23
      - Rows closer than a thousandth of their time share one candidate so that they print apart, and that merges short current pulses late in long windows: the 0.3 ns, 1.37 mA pulse of open_drain_low at ss, 155 ns into its falling edge, is written with a 1.14 mA peak, and [Composite Current] reduction errors reach 17.9% of the table's largest current.
      - minor
      - None yet. Writing the time axis with six significant digits would let the merge return to a millionth of the span.
-     - The [Composite Current] reduction-error rows of the report.
+     - The [Composite Current] reduction-error rows of the report; ``scripts/probes/reduction_where.py open_drain_low 1 vcc Falling`` and ``scripts/probes/row_pick.py``.
    * - WR-24
      - The 13 pad-charge biases do not resolve the input buffer's switching region. At tt, 48 biases put the VDDIO share at -93, 396, 161, 164, 425, 81 and 65 fF between 1.375 V and 1.79 V, and integrate to 406.9 fC at 1.65 V against the 341.2 fC written. The charge runs also do not check their bias point, as the C_comp run does.
      - minor
      - None yet. Listed in ``signoff/pending``.
-     - A driver-off AC sweep at 48ths of Vcc at tt (fault hunt of this change, not kept in the repository).
+     - ``scripts/probes/charge_dense/dense.sp`` (driver-off AC at 48ths of Vcc at tt, after the main job) and its ``integrate.py``.

@@ -213,7 +213,7 @@ Supply current and pad charge
 
 Every [Rising Waveform] and [Falling Waveform] is followed by its [Composite Current]: the VDDIO terminal current, positive into the buffer, on the waveform's own time points, as IBIS version 6.0 defines the keyword and the IBIS Quality Specification asks in section 5.8 (a table after every waveform, over the same time range). The files are therefore written as IBIS 6.0. Three quarters of a waveform's rows are picked where the pad voltage of any corner errs most under linear interpolation, and the rest where either the voltage or the VDDIO current errs most, up to 100 rows in all. The report gives both reduction errors. Both fixtures of an edge end at the same time, where the slowest corner of the slower fixture has settled, because the playback solves its switching coefficients from the two together.
 
-The pad charge is measured with the driver off by an AC run at 13 pad biases per corner, 0 to Vcc in twelfths of Vcc. That step (0.25 to 0.30 V) is below half of the input buffer's hysteresis (0.53 to 0.63 V), so at least one bias lies between the thresholds at every corner. The terminal shares of the capacitance are integrated over pad voltage by the trapezoid rule from 0 V, and the charge to VDDIO and to ground is written per corner as two commented tables (``| [Pad Charge VDDIO]`` and ``| [Pad Charge GND]``) after the rail current. Between the thresholds the input buffer has gain, and the VDDIO share can be negative there (-93 fF at 0.417 Vcc at tt), while the total stays positive. C_comp keeps its IBIS ordering, lowest in min and highest in max.
+The pad charge is measured with the driver off by an AC run at 13 pad biases per corner, 0 to Vcc in twelfths of Vcc. That step (0.25 to 0.30 V) is below half of the input buffer's hysteresis (0.53 to 0.63 V), so at least one bias lies between the thresholds at every corner. The terminal shares of the capacitance are integrated over pad voltage by the trapezoid rule from 0 V, and the charge to VDDIO and to ground is written per corner as two commented tables (``| [Pad Charge VDDIO]`` and ``| [Pad Charge GND]``) after the rail current. Between the thresholds the input buffer has gain, and the VDDIO share can be negative there (-93 fF at 0.417 Vcc at tt in the main job of 20 December 2026), while the total stays positive. C_comp keeps its IBIS ordering, lowest in min and highest in max.
 
 Every written file is read back by the project's own IBIS reader, and every number is compared with the writer's unrounded value within the four-digit rounding. The main job stops a configuration whose file does not read back. Two rows that would print alike with four digits are refused by the writer.
 
@@ -246,7 +246,7 @@ To use it, include the file and place the buffer and the package in series::
     xbuf die vddio 0 in strong_fast_buffer column=0 t_rise=1n t_fall=51n
     xpkg die pin 0 strong_fast_package column=0
 
-Run it with a largest time step of 10 ps and gear integration. The behavioural tables set no time breakpoints of their own, and with trapezoidal integration the displacement current rings from step to step (compared at the table rows, the round trip's VDDIO error of open_drain_low at typ fell from 0.72 mA to 0.23 mA with gear).
+Run it with a largest time step of 10 ps and gear integration. The behavioural tables set no time breakpoints of their own, and with trapezoidal integration the displacement current rings from step to step (compared at the table rows in the main job of 20 December 2026, the round trip's VDDIO error of open_drain_low at typ fell from 0.72 mA to 0.23 mA with gear).
 
 The main job plays every model back on its own 50 ohm fixtures at every column and compares the pad voltage with the written waveform and the VDDIO current with the written [Composite Current], at every time point of the run, with the tables read by linear interpolation.
 
@@ -258,7 +258,7 @@ The main job plays every model back on its own 50 ohm fixtures at every column a
      - reason
    * - pad voltage
      - 1% of the column's VDDIO
-     - a fifth of the proof's pad-voltage bound, because the playback must reproduce the data it was solved from; exchanged fixtures give 132%
+     - a fifth of the proof's pad-voltage bound, because the playback must reproduce the data it was solved from; exchanged fixtures give 132% (``round_trip_catches_exchanged_fixtures_and_a_flipped_pulldown``, test run of 20 December 2026)
    * - settled pad
      - 0.5% of the swing from the load-line level of the written I-V tables
      - the settle band of the characterisation (RV-4); a negated [Pulldown] has no single load-line level and fails

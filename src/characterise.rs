@@ -1028,6 +1028,20 @@ mod tests {
     }
 
     #[test]
+    fn pad_charge_integrates_by_hand() {
+        eprintln!("pad charge: 200 fF then 400 fF to VDDIO over 1 V steps gives 0.2 and 0.5 pC by hand; a start away from 0 V, a falling bias and one bias fail");
+        let share = |power: f64, ground: f64| Capacitance { total: power + ground, power, ground };
+        let points = [(0.0, share(200e-15, 300e-15)), (1.0, share(200e-15, 300e-15)), (2.0, share(400e-15, 100e-15))];
+        let charge = PadCharge::integrate(&points).unwrap();
+        assert_eq!(charge.v, vec![0.0, 1.0, 2.0]);
+        assert!((charge.vddio[1] - 200e-15).abs() < 1e-27 && (charge.vddio[2] - 500e-15).abs() < 1e-27);
+        assert!((charge.ground[2] - 500e-15).abs() < 1e-27);
+        assert!(PadCharge::integrate(&points[1..]).is_err());
+        assert!(PadCharge::integrate(&[points[0], points[2], points[1]]).is_err());
+        assert!(PadCharge::integrate(&points[..1]).is_err());
+    }
+
+    #[test]
     fn edge_must_start_at_its_level() {
         eprintln!("edges: a start 2.1% of the swing away fails, 1.9% passes, on rising and falling edges");
         check_edge_start(0.019, 0.0, 1.0).unwrap();

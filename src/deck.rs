@@ -329,7 +329,7 @@ pub struct Deck {
     pub plan: Plan,
 }
 
-fn fill(template: &str, values: &[(&str, String)]) -> Result<String> {
+pub(crate) fn fill(template: &str, values: &[(&str, String)]) -> Result<String> {
     let mut text = template.to_string();
     for (key, value) in values {
         let pattern = format!("{{{}}}", key);

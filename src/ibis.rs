@@ -142,7 +142,7 @@ const MAX_BASENAME_LENGTH: usize = 40;
 const MAX_MODEL_NAME_LENGTH: usize = 40;
 const MAX_SIGNAL_NAME_LENGTH: usize = 40;
 const MAX_PIN_NAME_LENGTH: usize = 5;
-const COLUMN_NAMES: [&str; 3] = ["typ", "min", "max"];
+pub const COLUMN_NAMES: [&str; 3] = ["typ", "min", "max"];
 const RAIL_CURRENT_MARKER: &str = "| [Rail Current]";
 const PAD_CHARGE_VDDIO_MARKER: &str = "| [Pad Charge VDDIO]";
 const PAD_CHARGE_GND_MARKER: &str = "| [Pad Charge GND]";
@@ -984,7 +984,7 @@ pub fn render(file: &File) -> Result<String> {
 
 // Files
 
-fn write_atomically(path: &Path, text: &str) -> Result<()> {
+pub(crate) fn write_atomically(path: &Path, text: &str) -> Result<()> {
     let name = path
         .file_name()
         .and_then(|name| name.to_str())
@@ -1172,7 +1172,7 @@ pub fn write_values(path: &Path, file: &File) -> Result<()> {
 }
 
 #[cfg(test)]
-mod tests {
+pub(crate) mod tests {
     use super::*;
     use std::process::Command;
 
@@ -1180,18 +1180,18 @@ mod tests {
     const SCALE: [f64; 3] = [1.0, 0.8, 1.25];
     const SUPPLY: [f64; 3] = [1.8, 1.62, 1.98];
 
-    fn tmm(typ: f64, min: f64, max: f64) -> Tmm {
+    pub(crate) fn tmm(typ: f64, min: f64, max: f64) -> Tmm {
         Tmm { typ, min, max }
     }
 
-    fn sweep(count: usize, start: f64, stop: f64) -> Vec<f64> {
+    pub(crate) fn sweep(count: usize, start: f64, stop: f64) -> Vec<f64> {
         let step = (stop - start) / (count - 1) as f64;
         (0..count)
             .map(|index| start + step * index as f64)
             .collect()
     }
 
-    fn iv(axis: Vec<f64>, current: impl Fn(f64, usize) -> f64) -> IvTable {
+    pub(crate) fn iv(axis: Vec<f64>, current: impl Fn(f64, usize) -> f64) -> IvTable {
         let column = |corner| axis.iter().map(|&v| current(v, corner)).collect();
         IvTable {
             typ: column(0),
@@ -1287,7 +1287,7 @@ mod tests {
         }
     }
 
-    fn sample_file() -> File {
+    pub(crate) fn sample_file() -> File {
         File {
             file_name: "peer_check.ibs".to_string(),
             file_rev: "0.1".to_string(),

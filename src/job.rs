@@ -223,9 +223,7 @@ pub fn write_playback(model_path: &Path, written: Option<&ibis::File>, folder: &
     fs::create_dir_all(folder)?;
     let name = model_path.file_stem().and_then(|stem| stem.to_str()).context("model file has no name")?.to_string();
     let path = folder.join(format!("{}.sp", name));
-    let staging = folder.join(format!(".{}.sp.{}.partial", name, std::process::id()));
-    fs::write(&staging, text)?;
-    fs::rename(&staging, &path)?;
+    ibis::write_atomically(&path, &text)?;
     Ok(Playback { configuration: name, path: path.canonicalize()?, file: read.file, numbers })
 }
 
@@ -241,7 +239,7 @@ impl RoundTrip {
     /// The VDDIO current is reported against its bound but does not gate yet (signoff/pending, playback).
     pub fn check(&self) -> Result<()> {
         for figure in &self.figures {
-            let column = round_trip::COLUMNS[figure.column];
+            let column = crate::ibis::COLUMN_NAMES[figure.column];
             if !(figure.current.is_finite() && figure.current >= 0.0) {
                 bail!("round trip on the {} fixture, {} column: the VDDIO current error is {}", figure.fixture, column, figure.current);
             }
@@ -267,22 +265,15 @@ pub fn round_trips(playbacks: &[Playback], options: &Options) -> Result<Vec<Resu
         }
     }
     let outcomes = ngspice::run_all(&jobs, options.workers, &options.cache)?;
-    let mut figures: Vec<Result<Vec<round_trip::Figure>>> = playbacks.iter().map(|_| Ok(Vec::new())).collect();
+    let mut figures: Vec<Vec<Result<round_trip::Figure>>> = playbacks.iter().map(|_| Vec::new()).collect();
     for ((index, run), outcome) in owners.into_iter().zip(outcomes) {
-        let figure = outcome.and_then(|outcome| round_trip::figure(&playbacks[index].file, &run, &outcome.folder));
-        figures[index] = match (std::mem::replace(&mut figures[index], Ok(Vec::new())), figure) {
-            (Ok(mut list), Ok(figure)) => {
-                list.push(figure);
-                Ok(list)
-            }
-            (Err(error), _) | (Ok(_), Err(error)) => Err(error),
-        };
+        figures[index].push(outcome.and_then(|outcome| round_trip::figure(&playbacks[index].file, &run, &outcome.folder)));
     }
     Ok(playbacks
         .iter()
         .zip(figures)
         .map(|(playback, figures)| {
-            let figures = figures.with_context(|| format!("round trip of {}", playback.configuration))?;
+            let figures: Vec<round_trip::Figure> = figures.into_iter().collect::<Result<_>>().with_context(|| format!("round trip of {}", playback.configuration))?;
             let current_bound = if figures.is_empty() { CURRENT_FLOOR } else { round_trip::current_bound(round_trip::largest_typical_current(&playback.file)?) };
             Ok(RoundTrip { configuration: playback.configuration.clone(), figures, current_bound })
         })
@@ -352,7 +343,10 @@ pub fn run(case_path: &Path, sample: bool, options: &Options) -> Result<()> {
     for model in &written {
         match write_playback(&model.path, Some(&model.file), &options.build.join("playback")) {
             Ok(playback) => {
-                eprintln!("playback: {} ({} numbers read back)", playback.path.display(), playback.numbers.unwrap_or(0));
+                match playback.numbers {
+                    Some(numbers) => eprintln!("playback: {} ({} numbers read back)", playback.path.display(), numbers),
+                    None => eprintln!("playback: {}", playback.path.display()),
+                }
                 playbacks.push(playback);
             }
             Err(error) => {
@@ -417,11 +411,7 @@ fn write_manifest(folder: &Path, case: &Path, written: &[String]) -> Result<()> 
     fs::create_dir_all(folder)?;
     let manifest = Manifest { case: case.to_path_buf(), written: written.to_vec() };
     let text = format!("# Written by efferent-drive run: the models of its last call\n{}", toml::to_string(&manifest)?);
-    let path = folder.join(MANIFEST);
-    let staging = folder.join(format!(".{}.{}.partial", MANIFEST, std::process::id()));
-    fs::write(&staging, text)?;
-    fs::rename(&staging, &path)?;
-    Ok(())
+    ibis::write_atomically(&folder.join(MANIFEST), &text)
 }
 
 /// The main job's list of written models, each of which must be on disk.
@@ -490,6 +480,24 @@ mod tests {
         }
         fs::create_dir_all(&folder).unwrap();
         folder
+    }
+
+    fn trip(voltage_pct: f64, current: f64, settle_pct: f64) -> RoundTrip {
+        let figure = round_trip::Figure { column: 1, fixture: "gnd".into(), voltage_pct, current, settle_pct };
+        let good = round_trip::Figure { column: 0, fixture: "vcc".into(), voltage_pct: 0.2, current: 1e-4, settle_pct: 0.01 };
+        RoundTrip { configuration: "strong_fast".into(), figures: vec![good, figure], current_bound: 1.766e-3 }
+    }
+
+    #[test]
+    fn round_trip_limits_just_past_and_within() {
+        eprintln!("round trip: pad 1.01% of VDDIO and settle 0.51% fail, 0.99% and 0.49% pass; a current over its bound is reported, not refused; a NaN figure fails");
+        trip(0.99, 1e-3, 0.49).check().unwrap();
+        assert!(format!("{:#}", trip(1.01, 1e-3, 0.49).check().unwrap_err()).contains("pad voltage"));
+        assert!(format!("{:#}", trip(0.99, 1e-3, 0.51).check().unwrap_err()).contains("settles"));
+        trip(0.99, 5e-3, 0.49).check().unwrap();
+        assert!(trip(f64::NAN, 1e-3, 0.49).check().is_err());
+        assert!(trip(0.99, f64::NAN, 0.49).check().is_err());
+        assert!(trip(0.99, 1e-3, f64::NAN).check().is_err());
     }
 
     #[test]

@@ -6,7 +6,7 @@ use anyhow::{bail, ensure, Context, Result};
 
 use crate::ibis::{File, IvTable, Model, Package, Tmm, Waveform};
 
-const COLUMN_NAMES: [&str; 3] = ["typ", "min", "max"];
+use crate::ibis::COLUMN_NAMES;
 
 /// Seconds between a time table's ends and its flat guard rows.
 const GUARD: f64 = 1.0;

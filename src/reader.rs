@@ -14,13 +14,12 @@ use nom::multi::many0;
 use nom::sequence::{delimited, preceded, terminated};
 use nom::{IResult, Parser};
 
-use crate::ibis::{Current, File, IvTable, Model, Package, PadCharge, Pin, Ramp, Tmm, Waveform};
+use crate::ibis::{Current, COLUMN_NAMES, File, IvTable, Model, Package, PadCharge, Pin, Ramp, Tmm, Waveform};
 
 // The writer prints four significant digits
 const RELATIVE_TOLERANCE: f64 = 5.001e-4;
 const ABSOLUTE_TOLERANCE: f64 = 1e-30;
 const MINIMUM_ROWS: usize = 2;
-const COLUMN_NAMES: [&str; 3] = ["typ", "min", "max"];
 const MODEL_TYPES: [&str; 3] = ["I/O", "I/O_open_drain", "Input"];
 const POLARITIES: [&str; 2] = ["Non-Inverting", "Inverting"];
 const ENABLES: [&str; 2] = ["Active-Low", "Active-High"];
@@ -1829,33 +1828,13 @@ pub fn agree(written: &File, read: &File) -> Result<usize> {
 mod tests {
     use super::*;
     use crate::ibis::render;
+    use crate::ibis::tests::{iv as table, sweep, tmm};
 
     const NAME: &str = "reader_check.ibs";
 
     // Corner scales for typ, min (ss) and max (ff)
     const SCALE: [f64; 3] = [1.0, 0.8, 1.25];
     const SUPPLY: [f64; 3] = [3.3, 2.97, 3.63];
-
-    fn tmm(typ: f64, min: f64, max: f64) -> Tmm {
-        Tmm { typ, min, max }
-    }
-
-    fn sweep(count: usize, start: f64, stop: f64) -> Vec<f64> {
-        let step = (stop - start) / (count - 1) as f64;
-        (0..count)
-            .map(|index| start + step * index as f64)
-            .collect()
-    }
-
-    fn table(axis: Vec<f64>, value: impl Fn(f64, usize) -> f64) -> IvTable {
-        let column = |corner| axis.iter().map(|&v| value(v, corner)).collect();
-        IvTable {
-            typ: column(0),
-            min: column(1),
-            max: column(2),
-            v: axis.clone(),
-        }
-    }
 
     fn waveform(rising: bool, v_fixture: Tmm) -> Waveform {
         let t = sweep(30, 0.0, 3e-9);

@@ -262,7 +262,7 @@ pub fn write(
                     text,
                     "| {} | {} | {} | {:.3} | {} | {} | {:.3} |",
                     trip.configuration,
-                    crate::round_trip::COLUMNS[figure.column],
+                    crate::ibis::COLUMN_NAMES[figure.column],
                     figure.fixture,
                     figure.voltage_pct,
                     si(figure.current, "A"),

@@ -5,8 +5,8 @@ use std::path::{Path, PathBuf};
 use anyhow::{bail, Context, Result};
 
 use crate::characterise::state_current;
-use crate::deck::number;
-use crate::ibis::{File, IvTable, Waveform};
+use crate::deck::{self, number};
+use crate::ibis::{File, IvTable, Waveform, COLUMN_NAMES};
 use crate::ngspice::Job;
 use crate::parse::{self, into_buffer};
 use crate::table::{self, CornerTables, Curve, CURRENT_FLOOR};
@@ -23,8 +23,6 @@ pub const CURRENT_SHARE: f64 = 0.05;
 pub const HOLD: f64 = 20e-9;
 /// Largest time step of a round-trip run.
 pub const MAX_STEP: f64 = 10e-12;
-
-pub const COLUMNS: [&str; 3] = ["typ", "min", "max"];
 
 /// Current bound of a class: 5% of its largest VDDIO current at the typical corner, floor 0.1 mA.
 pub fn current_bound(largest: f64) -> f64 {
@@ -128,10 +126,10 @@ pub fn plan(file: &File, playback: &Path, folder: &Path) -> Result<Vec<(Job, Run
             let t_rise = 1e-9;
             let t_fall = t_rise + rising.t[rising.t.len() - 1] + HOLD;
             let stop = t_fall + falling.t[falling.t.len() - 1] + HOLD;
-            let name = format!("{}_{}", COLUMNS[column], fixture_name(rising));
+            let name = format!("{}_{}", COLUMN_NAMES[column], fixture_name(rising));
             let run = Run { column, fixture: index, r_fixture: rising.r_fixture, v_fixture, vcc, t_rise, t_fall, stop, file: format!("{}.txt", name) };
-            let deck = fill(&[
-                ("label", format!("{} {} column, {} ohm to {} V", model.name, COLUMNS[column], rising.r_fixture, v_fixture)),
+            let deck = deck::fill(DECK, &[
+                ("label", format!("{} {} column, {} ohm to {} V", model.name, COLUMN_NAMES[column], rising.r_fixture, v_fixture)),
                 ("playback", playback.display().to_string()),
                 ("vcc", number(vcc)),
                 ("model", model.name.clone()),
@@ -149,21 +147,6 @@ pub fn plan(file: &File, playback: &Path, folder: &Path) -> Result<Vec<(Job, Run
         }
     }
     Ok(runs)
-}
-
-fn fill(values: &[(&str, String)]) -> Result<String> {
-    let mut text = DECK.to_string();
-    for (key, value) in values {
-        let pattern = format!("{{{}}}", key);
-        if !text.contains(&pattern) {
-            bail!("round-trip deck has no field {}", pattern);
-        }
-        text = text.replace(&pattern, value);
-    }
-    if text.contains('{') {
-        bail!("round-trip deck keeps an unfilled field");
-    }
-    Ok(text)
 }
 
 /// Worst pad-voltage and VDDIO-current error of a run over one written edge.
@@ -246,6 +229,39 @@ mod tests {
         // On the outer segment, -0.04 - 0.004 (Vcc - V - 1) = -V/50 gives V = 2.0 V
         eprintln!("  level {:.9} V against 2.0 V by hand", level);
         assert!((level - 2.0).abs() < 1e-9);
+    }
+
+    #[test]
+    fn largest_current_in_every_position() {
+        eprintln!("round trip: the largest typ current is found in any waveform, whatever its sign; a waveform without [Composite Current] fails");
+        let file = crate::ibis::tests::sample_file();
+        let base = largest_typical_current(&file).unwrap();
+        for position in 0..4 {
+            let mut file = file.clone();
+            let waveform = if position < 2 { &mut file.model.rising[position] } else { &mut file.model.falling[position - 2] };
+            waveform.composite.as_mut().unwrap().typ[3] = if position % 2 == 0 { -3.0 * base } else { 3.0 * base };
+            assert_eq!(largest_typical_current(&file).unwrap(), 3.0 * base);
+        }
+        let mut missing = file.clone();
+        missing.model.falling[1].composite = None;
+        assert!(largest_typical_current(&missing).is_err());
+    }
+
+    #[test]
+    fn run_files_read_whole_or_refused() {
+        eprintln!("round trip: a run file without i(vdd), a garbled row and a missing file fail");
+        let file = crate::ibis::tests::sample_file();
+        let folder = std::env::temp_dir().join(format!("efferent-round-trip-{}", std::process::id()));
+        std::fs::create_dir_all(&folder).unwrap();
+        let (_, run) = plan(&file, Path::new("/nowhere/playback.sp"), &folder).unwrap().remove(0);
+        let write = |text: &str| std::fs::write(folder.join(&run.file), text).unwrap();
+        let rows: String = (0..=20).map(|step| format!("{:e} 0.5 -1e-3\n", run.stop * step as f64 / 20.0)).collect();
+        write(&format!("time v(pad)\n{}", rows.lines().map(|line| line.rsplit_once(' ').unwrap().0.to_string() + "\n").collect::<String>()));
+        assert!(format!("{:#}", figure(&file, &run, &folder).unwrap_err()).contains("i(vdd)"));
+        write(&format!("time v(pad) i(vdd)\n{}", rows.replacen("0.5", "0.x", 1)));
+        assert!(figure(&file, &run, &folder).is_err());
+        std::fs::remove_file(folder.join(&run.file)).unwrap();
+        assert!(figure(&file, &run, &folder).is_err());
     }
 
     #[test]

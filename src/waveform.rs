@@ -72,15 +72,20 @@ pub struct ReducedWithCurrent {
 }
 
 pub fn reduce(edges: [&Edge; 3], t_end: f64, swings: [f64; 3], max_rows: usize) -> Result<Reduced> {
-    Ok(reduce_tracks(edges, None, t_end, swings, max_rows)?.voltage)
+    Ok(reduce_tracks(edges, None, t_end, swings, max_rows)?.0)
 }
 
 /// Reduce three corners' edges and their VDDIO currents to one set of rows, picked where either errs most.
 pub fn reduce_with_current(edges: [&Edge; 3], currents: [&[f64]; 3], t_end: f64, swings: [f64; 3], max_rows: usize) -> Result<ReducedWithCurrent> {
-    reduce_tracks(edges, Some(currents), t_end, swings, max_rows)
+    let (voltage, current) = reduce_tracks(edges, Some(currents), t_end, swings, max_rows)?;
+    let (current, current_worst_pct) = current.expect("current tracks were given");
+    Ok(ReducedWithCurrent { voltage, current, current_worst_pct })
 }
 
-fn reduce_tracks(edges: [&Edge; 3], currents: Option<[&[f64]; 3]>, t_end: f64, swings: [f64; 3], max_rows: usize) -> Result<ReducedWithCurrent> {
+/// Current columns and their worst errors, when current tracks were reduced too.
+type CurrentColumns = Option<([Vec<f64>; 3], [f64; 3])>;
+
+fn reduce_tracks(edges: [&Edge; 3], currents: Option<[&[f64]; 3]>, t_end: f64, swings: [f64; 3], max_rows: usize) -> Result<(Reduced, CurrentColumns)> {
     if !(t_end.is_finite() && t_end > 0.0) {
         bail!("waveform reduction: t_end = {t_end} must be a positive time");
     }
@@ -173,18 +178,11 @@ fn reduce_tracks(edges: [&Edge; 3], currents: Option<[&[f64]; 3]>, t_end: f64, s
     let first = select_rows(&candidates.x, &candidates.ends, &tracks[..3], voltage_rows);
     let selection = select_rows(&candidates.x, &first.rows, &tracks, max_rows);
     let (t, columns, worst_pct) = selection.picked(&candidates.x, &tracks);
-    let current_column = |index: usize| -> Vec<f64> {
-        match tracks.get(3 + index) {
-            Some(track) => selection.rows.iter().map(|&row| track.values[row]).collect(),
-            None => Vec::new(),
-        }
-    };
-    let current_worst = |index: usize| selection.worst_pct.get(3 + index).copied().unwrap_or(0.0);
-    Ok(ReducedWithCurrent {
-        voltage: Reduced { t, columns, worst_pct },
-        current: [current_column(0), current_column(1), current_column(2)],
-        current_worst_pct: [current_worst(0), current_worst(1), current_worst(2)],
-    })
+    let current = (tracks.len() == 6).then(|| {
+        let column = |index: usize| -> Vec<f64> { selection.rows.iter().map(|&row| tracks[3 + index].values[row]).collect() };
+        ([column(0), column(1), column(2)], [selection.worst_pct[3], selection.worst_pct[4], selection.worst_pct[5]])
+    });
+    Ok((Reduced { t, columns, worst_pct }, current))
 }
 
 pub struct Ramp {
@@ -412,6 +410,29 @@ mod tests {
             .iter()
             .zip(&reduced.worst_pct)
             .all(|(coarse, fine)| coarse > fine));
+    }
+
+    #[test]
+    fn reduce_with_current_keeps_the_voltage_rows() {
+        eprintln!("reduce with current: a ringing current takes no more than a quarter of the rows, and its worst error is measured");
+        let t: Vec<f64> = (0..=400).map(|step| step as f64 * 0.01).collect();
+        let v: Vec<f64> = t.iter().map(|&time| 1.0 - (-time / 0.5).exp()).collect();
+        let ringing: Vec<f64> = t.iter().enumerate().map(|(index, &time)| 1e-3 * (-time).exp() * if index % 2 == 0 { 1.0 } else { -1.0 }).collect();
+        let smooth: Vec<f64> = t.iter().map(|&time| 1e-3 * (-time).exp()).collect();
+        let shape = edge(&t, &v);
+        let edges = [&shape, &shape, &shape];
+        let alone = reduce(edges, 4.0, [1.0; 3], 75).unwrap();
+        let both = reduce_with_current(edges, [&ringing, &smooth, &ringing], 4.0, [1.0; 3], 100).unwrap();
+        eprintln!("  voltage alone in 75 rows {:.4}%, with the current {:.4}%; current {:?}", alone.worst_pct[0], both.voltage.worst_pct[0], both.current_worst_pct);
+        assert!(both.voltage.worst_pct.iter().all(|worst| *worst <= alone.worst_pct[0] + 1e-12));
+        assert_eq!(both.current[1].len(), both.voltage.t.len());
+        assert!(both.current_worst_pct[0] > both.current_worst_pct[1] && both.current_worst_pct[2] > both.current_worst_pct[1]);
+
+        eprintln!("reduce with current: a current column of the wrong length or holding NaN fails");
+        assert!(reduce_with_current(edges, [&ringing[1..], &smooth, &ringing], 4.0, [1.0; 3], 100).is_err());
+        let mut broken = smooth.clone();
+        broken[7] = f64::NAN;
+        assert!(reduce_with_current(edges, [&ringing, &smooth, &broken], 4.0, [1.0; 3], 100).is_err());
     }
 
     #[test]

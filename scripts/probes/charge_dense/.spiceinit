@@ -1,0 +1,3 @@
+*ng_script
+set ngbehavior=hsa
+set ng_nomodcheck
