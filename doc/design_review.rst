@@ -366,7 +366,7 @@ Each row is a failing case found in the plan or in the work, with what was done 
      - The review of the lossy branch, before it was built, found with runs of its own: the trial's current figures, left out of the first plan, stay 7 to 22 times over the input-only bound; one branch split by the pad charge table's shares is wrong, because the loss returns through VDDIO at 71% at 0.55 V and 22% at 2.75 V where the table gives 43% and 34%; at VDDIO/2 the receiver's through-current swamps the rail currents (70 times the pad's at 10 MHz) and the capacitance jumps, and outside the rails the closed form gives shares of 4 to 38000; the ss figures of the plan used tt's branch; and a garbled table was not specified.
      - serious
      - Each return has its own branch, fitted from that return's admittance, at 0.8 VDDIO, above the receiver's band at every corner. The conductance at 10 MHz is taken off first. The branches are linear, so an inner node never sees the negative VDDIO share that the pad charge table has between the thresholds (a first cut that split the table's own charge stopped ngspice at ss with "Timestep too small" in the branch). The reader refuses a row of another name, a missing or repeated row, a value that is not positive, branches larger than the pad charge's own capacitance and a table without the pad charge. The bias dependence of the branch (0.39 to 0.76 of the pad charge between 0 V and VDDIO at tt) is not modelled, and the current figures stay out of bound (listed in ``signoff/pending``).
-     - The review's scripts and printed results, kept in ``scripts/probes/pad_admittance/review/``; ``reader::tests::pad_branch_faults``; ``ibis::tests::pad_branch_limits``; ``tests/real_output.rs`` ``pad_branch_holds_at_an_unseen_frequency`` (1.26 GHz at tt: 527.7 fF and 1.085 mS by the branches against 522.4 fF and 1.092 mS).
+     - The review's scripts and printed results, kept in ``scripts/probes/pad_admittance/review/``; ``reader::tests::pad_branch_faults``; ``ibis::tests::pad_branch_limits``; ``tests/real_output.rs`` ``pad_branch_holds_at_an_unseen_frequency`` (1.26 GHz at tt, test run of 20 December 2026 before the pad net was in the runs: 527.7 fF and 1.085 mS by the branches against 522.4 fF and 1.092 mS).
    * - WR-44
      - With every configuration of the CI sample left out, no class printed a gating figure, so all 16 proof rows had no value and ``signoff run`` ended in SIGNOFF FAIL (CI run of the previous submission, commit cb02be7), although the plan keeps such rows on the pending list. Taking the rows out alone would have stopped the proof bench too, because signoff runs no bench that no row reads, and nothing would bring the rows back when a class gets a written configuration.
      - serious

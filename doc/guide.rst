@@ -250,7 +250,7 @@ Above a few hundred megahertz the pad's capacitance is lossy, so it holds less c
    C1 = (G / w) (1 + a^2) / a
    R  = a / (w C1)
 
-A session whose loss is not positive, or whose branch would hold all of the return's capacitance, fails. The branches are written per corner as a commented table (``| [Pad Branch]``, rows c_vddio, r_vddio, c_gnd and r_gnd) after the pad charge. In the main job of 20 December 2026 on the working tree that became an earlier try's commit 42b86ae, and again in the main job of commit e3e8175, the VDDIO return held 51.2 fF behind 2.21 kohm and the ground return 278.1 fF behind 228.4 ohm at tt (48.2 fF behind 2.91 kohm and 274.5 fF behind 276.7 ohm at ss, 52.9 fF behind 1.76 kohm and 280.8 fF behind 200.4 ohm at ff). At 1.26 GHz, a frequency the fit never saw, the branches of tt give 527.7 fF and 1.085 mS against 522.4 fF and 1.092 mS from an AC run at the same bias (``pad_branch_holds_at_an_unseen_frequency``, test run of 20 December 2026). The branch capacitances are part of the pad charge tables, so the direct part is each table less its branch's linear charge, and the writer refuses branches that would leave the pad less than no direct capacitance between any two rows.
+A session whose loss is not positive, or whose branch would hold all of the return's capacitance, fails. The branches are written per corner as a commented table (``| [Pad Branch]``, rows c_vddio, r_vddio, c_gnd and r_gnd) after the pad charge. Before the pad net was in the runs, in the main job of 20 December 2026 on the working tree that became an earlier try's commit 42b86ae, and again in the main job of commit e3e8175, the VDDIO return held 51.2 fF behind 2.21 kohm and the ground return 278.1 fF behind 228.4 ohm at tt (48.2 fF behind 2.91 kohm and 274.5 fF behind 276.7 ohm at ss, 52.9 fF behind 1.76 kohm and 280.8 fF behind 200.4 ohm at ff). At 1.26 GHz, a frequency the fit never saw, the branches of tt gave 527.7 fF and 1.085 mS against 522.4 fF and 1.092 mS from an AC run at the same bias (``pad_branch_holds_at_an_unseen_frequency``, test run of 20 December 2026, also before the pad net). The test runs with the pad net in every CI run and holds the branches within 3% of capacitance and 10% of conductance of the AC run, but the figures of those runs were not written down, so none are given here. The branch capacitances are part of the pad charge tables, so the direct part is each table less its branch's linear charge, and the writer refuses branches that would leave the pad less than no direct capacitance between any two rows.
 
 Every written file is read back by the project's own IBIS reader, and every number is compared with the writer's unrounded value within the four-digit rounding. The main job stops a configuration whose file does not read back. Two rows that would print alike with four digits are refused by the writer.
 
@@ -309,7 +309,7 @@ To use it, include the file and place the buffer and the package in series::
     xbuf die vddio 0 in strong_fast_buffer column=0 t_rise=1n t_fall=51n
     xpkg die pin 0 strong_fast_package column=0
 
-Run it with a largest time step of 10 ps and gear integration. The behavioural tables set no time breakpoints of their own, and with trapezoidal integration the displacement current rings from step to step (compared at the table rows in the main job of 20 December 2026, the round trip's VDDIO error of open_drain_low at typ fell from 0.72 mA to 0.23 mA with gear).
+Run it with a largest time step of 10 ps and gear integration. The behavioural tables set no time breakpoints of their own, and with trapezoidal integration the displacement current rings from step to step (compared at the table rows in the main job of 20 December 2026, the round trip's VDDIO error of open_drain_low at typ fell from 0.72 mA to 0.23 mA with gear). strong_slow's playback stops at these settings with "timestep too small" at typ on line_open.
 
 The main job plays every model back on the fixture of every written table at every column (the closure) and compares the pad voltage with the written waveform and the VDDIO current with the written [Composite Current], at every time point of the run, with the tables read by linear interpolation. A fixture with one written edge runs both edges and is compared on the written one. The characterisation bench runs the same closure at signoff's corner and prints its worst pad figure as ``closure_pct``, which the spec row ``closure`` bounds at 1%. With a 200 ohm lighter fixture the closure reached 1.00% (rising, 200 ohm to ground) and 1.16% (falling, 200 ohm to Vcc) at max, because the pad moves faster between the table's rows on the lighter fixture, so the lighter fixture is 120 ohm, whose worst closure was 0.87% (max, 120 ohm to Vcc, main job of 20 December 2026).
 
@@ -411,7 +411,7 @@ The input edge is the data pin at half swing, or for input-only the board source
 
 The current bound of a class is 5% of the largest VDDIO current of that class in the transistor proof runs at tt, with a floor of 0.1 mA, below which a board power analysis does not resolve the current. The bench prints that largest current as ``<class>_largest_vddio_ma`` on every run. The bounds in the signoff configuration were measured from the transistor runs alone, with the pad net in every run, in the signoff run on the working tree of commit bc56a08 before its commit, and the CI run of that commit gave the same largest currents (21 December 2026): push-pull 22.25 mA, so 1.1125 mA; weak pull-up 4.368 mA, so 0.2183 mA; open-drain 3.143 mA, so 0.1571 mA; input-only 3.843 mA, so 0.1921 mA (each rounded down). Before the pad net was in the chain, the run of 20 December 2026 gave 22.41, 4.579, 3.120 and 3.028 mA, and the bounds were 1.120, 0.2289, 0.1559 and 0.1514 mA. The metal's 194 fF to the VDDIO rail carries most of input-only's rise, on the overshooting source's fast edges (design review, WR-70).
 
-In the CI run of commit bc56a08 (21 December 2026, on this machine), with the pad net in every run, strong_fast's playback held the pad voltage within 5% of VDDIO on both loads at tt (4.43% at worst) and ss (3.99%), and on the open line at ff, and every crossing within 5% (4.13% at worst). Into 100 ohm to VDDIO/2 at ff it missed by 5.59% on the falling edge, in the dead time and the turn-off that the blend does not model (design review, WR-33 and WR-34). The classic pair, as the strict variant prints it, missed by 6.47%, 6.07% and 9.68% at tt, ss and ff. No configuration holds the current bounds yet: strong_fast's VDDIO and VSSIO errors reached 2.4 mA at tt and 3.8 mA at ff against 1.1125 mA, at the driver's turn-off and in the input receiver's crowbar (design review, WR-39 and WR-40). open_drain_low now holds its pad voltage and crossings at every corner (4.87% and 1.85% at worst), and misses on current alone. In the signoff run of commit 3061666, before the pad net, strong_fast had missed by 6.03% at ff and open_drain_low by 6.23% at ff and 7.33% of crossing at ss.
+In the CI run of commit bc56a08 (21 December 2026, on this machine), with the pad net in every run, strong_fast's playback held the pad voltage within 5% of VDDIO on both loads at tt (4.43% at worst) and ss (3.99%), and on the open line at ff, and every crossing within 5% (4.13% at worst). Into 100 ohm to VDDIO/2 at ff it missed by 5.59% on the falling edge, in the dead time and the turn-off that the blend does not model (design review, WR-33 and WR-34). The classic pair, as the strict variant prints it, missed by 6.47%, 6.07% and 9.68% at tt, ss and ff. No configuration holds the current bounds yet: strong_fast's VDDIO and VSSIO errors reached 2.4 mA at tt and 3.8 mA at ff against 1.1125 mA, at the driver's turn-off and in the input receiver's crowbar (design review, WR-39 and WR-40). open_drain_low held its pad voltage and crossings at every corner in that run (4.87% and 1.85% at worst), but with the transistor side at a 20 ps largest step it misses its crossing at ss on line_pullup_150's falling edge, whose midpoint lies on the plateau of the line's first reflection, where the 1 ns step moves the transistor's crossing; input_only's crossing at ff on overshoot_50's rising edge misses in the same way. In the signoff run of commit 3061666, before the pad net, strong_fast had missed by 6.03% at ff and open_drain_low by 6.23% at ff and 7.33% of crossing at ss.
 
 A configuration whose proof misses at any corner is left out of the written models by a row ``efferent-drive:configuration:<name>`` in ``signoff/pending``, with its measured errors. The main job then writes its model to ``build/ibis/left_out/`` and its playback to ``build/playback/left_out/``, the bench still measures it and prints its worst figures as a comment line, and the class figures come from the written configurations alone. The left-out configurations of a class get figures of their own, ``left_out_<class>_pad_pct`` and so on, which only stretch rows read. The bench fails when a run fails, when a transistor pad does not settle, or when a configuration lacks a figure on any load and edge.
 
