@@ -5,8 +5,7 @@ alter @vramp[pwl] = [ 0 0 1 0 ]
 alter {data} dc = {data_level}
 alter @{data}[pulse] = [ {data_level} {data_level} 0 1n 1n 1 2 ]
 alter {enable} dc = {enable_level}
-dc vpad {start} {stop} {step}
-wrdata {file} v(pad) {currents}
+{dc}
 alter {data} dc = 0
 alter @{data}[pulse] = [ 0 0 0 1n 1n 1 2 ]
 rusage all

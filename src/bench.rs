@@ -122,17 +122,46 @@ pub fn run(case_path: &Path, options: &Options) -> Result<()> {
         bail!("main-job run {}/{} failed: {}", configuration, corner, error);
     }
 
-    // Rerun at this corner, from signoff's header and netlist, the one analysis behind a printed figure: the
-    // high-impedance sweep, which the driver-off session runs once for every configuration
-    eprintln!("bench: fresh high-impedance sweep at {} from signoff's header and netlist", corner.name);
+    // Rerun at this corner, from signoff's header and netlist, the analyses behind the printed figures: the
+    // high-impedance sweep, which the driver-off session runs once for every configuration, and every state's
+    // sweep at the midpoints of the tables' grid outside the rails
+    eprintln!("bench: fresh high-impedance sweep and knee points at {} from signoff's header and netlist", corner.name);
     let signoff_ports = ports(&netlist, &case.cell)?;
     let signoff_pinout = job::with_pad_net(Pinout::new(&case, &signoff_ports)?, &options.build)?;
-    let (deck, plan) = deck::sweep_session(&case, case.configuration(&case.driver_off)?, &corner, &Models::Header(header.clone()), &netlist, &signoff_pinout, &[Sweep::HighImpedance])?;
-    let job = Job { name: format!("fresh/{}/{}", crate::case::DRIVER_OFF, corner.name), folder: folder.join("fresh").join(crate::case::DRIVER_OFF), deck, outputs: plan.outputs() };
-    let outcome = ngspice::run_all(std::slice::from_ref(&job), options.workers, &options.cache)?
-        .remove(0)
-        .with_context(|| format!("bench run of the high-impedance sweep at {} failed", corner.name))?;
-    let fresh_sweeps = characterise::read_sweeps(&plan, &signoff_pinout, &outcome.folder).with_context(|| format!("bench run of the high-impedance sweep at {}", corner.name))?.sweeps;
+    let signoff_models = Models::Header(header.clone());
+    let off_configuration = case.configuration(&case.driver_off)?;
+    let plan = deck::SweepPlan::tables(&corner, &[Sweep::HighImpedance])?;
+    let off_knee = deck::SweepPlan::knee_check(&corner, &[Sweep::HighImpedance])?;
+    let deck = deck::sweep_session(&case, off_configuration, &corner, &signoff_models, &netlist, &signoff_pinout, &[plan.clone(), off_knee.clone()])?;
+    let mut fresh_jobs = vec![Job {
+        name: format!("fresh/{}/{}", crate::case::DRIVER_OFF, corner.name),
+        folder: folder.join("fresh").join(crate::case::DRIVER_OFF),
+        deck,
+        outputs: plan.outputs().into_iter().chain(off_knee.outputs()).collect(),
+    }];
+    let mut knee_plans = Vec::new();
+    for name in &chosen {
+        let configuration = case.configuration(name)?;
+        let driven: Vec<Sweep> = Sweep::of(configuration).into_iter().filter(|sweep| *sweep != Sweep::HighImpedance).collect();
+        if driven.is_empty() {
+            continue;
+        }
+        let knee = deck::SweepPlan::knee_check(&corner, &driven)?;
+        let deck = deck::sweep_session(&case, configuration, &corner, &signoff_models, &netlist, &signoff_pinout, std::slice::from_ref(&knee))?;
+        fresh_jobs.push(Job { name: format!("knee/{}/{}", name, corner.name), folder: folder.join("knee").join(name), deck, outputs: knee.outputs() });
+        knee_plans.push((name.clone(), knee));
+    }
+    let mut outcomes = ngspice::run_all(&fresh_jobs, options.workers, &options.cache)?.into_iter();
+    let off_outcome = outcomes.next().context("no outcome of the fresh sweep")?.with_context(|| format!("bench run of the high-impedance sweep at {} failed", corner.name))?;
+    let fresh_sweeps = characterise::read_sweeps(&plan, &signoff_pinout, &off_outcome.folder).with_context(|| format!("bench run of the high-impedance sweep at {}", corner.name))?.sweeps;
+    let mut knee_sweeps = characterise::read_pad_sweeps(&off_knee, &signoff_pinout, &off_outcome.folder).with_context(|| format!("bench knee points of the high-impedance sweep at {}", corner.name))?;
+    let mut driven_sweeps = Vec::new();
+    for ((name, knee), outcome) in knee_plans.iter().zip(outcomes) {
+        let outcome = outcome.with_context(|| format!("bench run of {}'s knee points at {} failed", name, corner.name))?;
+        let sweeps = characterise::read_pad_sweeps(knee, &signoff_pinout, &outcome.folder).with_context(|| format!("bench knee points of {} at {}", name, corner.name))?;
+        driven_sweeps.push((name.clone(), sweeps));
+    }
+    let (_, off_v, off_current) = knee_sweeps.pop().context("the fresh session wrote no knee points")?;
 
     let column = [Column::Typ, Column::Min, Column::Max]
         .iter()
@@ -169,6 +198,43 @@ pub fn run(case_path: &Path, options: &Options) -> Result<()> {
         endpoints.extend(these);
         splits.push(this_split);
     }
+    // Knee points: every state of every model, its tables added as an IBIS simulator adds them
+    let mut knees = Vec::new();
+    for name in &chosen {
+        let file = crate::reader::read(&manifest.model(&options.build.join("ibis"), name))?;
+        let model = &file.model;
+        let pick = |table: &ibis::IvTable| match column {
+            0 => table.typ.clone(),
+            1 => table.min.clone(),
+            _ => table.max.clone(),
+        };
+        let gnd = model.gnd_clamp.as_ref().context("no [GND Clamp]")?;
+        let power = model.power_clamp.as_ref().context("no [POWER Clamp]")?;
+        let (gnd_column, power_column) = (pick(gnd), pick(power));
+        let mut states: Vec<(Sweep, &[f64], &[f64])> = vec![(Sweep::HighImpedance, &off_v, &off_current)];
+        if let Some((_, sweeps)) = driven_sweeps.iter().find(|(driven, _)| driven == name) {
+            states.extend(sweeps.iter().map(|(sweep, v, current)| (*sweep, &v[..], &current[..])));
+        }
+        for (sweep, v, current) in states {
+            let driver_table = match sweep {
+                Sweep::HighImpedance => None,
+                Sweep::Low => Some((model.pulldown.as_ref().with_context(|| format!("{} has no [Pulldown]", name))?, true)),
+                Sweep::High => Some((model.pullup.as_ref().with_context(|| format!("{} has no [Pullup]", name))?, false)),
+            };
+            let driver_column = driver_table.map(|(table, _)| pick(table));
+            let driver = match (driver_table, &driver_column) {
+                (Some((table, true)), Some(values)) => Some(table::Driver::Pulldown(&table.v, values)),
+                (Some((table, false)), Some(values)) => Some(table::Driver::Pullup(&table.v, values)),
+                _ => None,
+            };
+            let tables = table::StateTables { gnd: (&gnd.v, &gnd_column), power: (&power.v, &power_column), driver };
+            let (error, at) = table::state_error_pct(&tables, corner.vddio, v, current, table::KNEE_FLOOR)
+                .with_context(|| format!("knee points of {} {} at {}", name, sweep.label(), corner.name))?;
+            println!("* {} at {}: {} tables at {} knee points, worst {:.3}% at {:.3} V", name, corner.name, sweep.label(), v.len(), error, at);
+            knees.push(error);
+        }
+    }
+
     // Closure: every written fixture table played back on its own fixture at this corner's column (RV-11)
     let ibis_folder = options.build.join("ibis");
     let mut closure_jobs = Vec::new();
@@ -211,6 +277,7 @@ pub fn run(case_path: &Path, options: &Options) -> Result<()> {
     println!("endpoint_pct = {:.4}", endpoint);
     println!("clamp_split_pct = {:.4}", split);
     println!("closure_pct = {:.4}", closure);
+    println!("iv_knee_pct = {:.4}", worst(&knees).context("no model's tables were held to knee points")?);
     Ok(())
 }
 

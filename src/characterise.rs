@@ -631,8 +631,8 @@ struct SweepFiles {
 fn read_sweep_files(plan: &SweepPlan, pinout: &Pinout, folder: &Path) -> Result<SweepFiles> {
     let mut files = SweepFiles { low: None, high: None, hiz: None, balance: 0.0, largest: 0.0 };
     for sweep in &plan.sweeps {
-        let data = read(folder, sweep.file())?;
-        parse::check_sweep(&data, "v(pad)", plan.axis.first, plan.axis.last, deck::SWEEP_POINTS)?;
+        let data = read(folder, &plan.file(*sweep))?;
+        parse::check_sweep(&data, "v(pad)", &plan.grid.points)?;
         let v = data.column("v(pad)")?.to_vec();
         let currents = terminals(&data, pinout)?;
         for (row, sum) in currents.balance().iter().enumerate() {
@@ -662,7 +662,14 @@ fn combine(files: SweepFiles, vcc: f64, v: Vec<f64>, hiz_terminals: Terminals, b
     SweepRun { sweeps, balance, largest_current: largest, low_terminals: files.low.map(|(_, currents)| currents), hiz_terminals }
 }
 
-/// Read every sweep of a plan that holds the high-impedance sweep: exactly 100 rows from -Vcc to 2Vcc, each end within 1 mV.
+/// Pad voltage and pad current into the buffer of every sweep of a plan, each held to its grid.
+pub fn read_pad_sweeps(plan: &SweepPlan, pinout: &Pinout, folder: &Path) -> Result<Vec<(Sweep, Vec<f64>, Vec<f64>)>> {
+    let files = read_sweep_files(plan, pinout, folder)?;
+    let found = [(Sweep::Low, files.low), (Sweep::High, files.high), (Sweep::HighImpedance, files.hiz)];
+    Ok(found.into_iter().filter_map(|(sweep, file)| file.map(|(v, terminals)| (sweep, v, terminals.pad))).collect())
+}
+
+/// Read every sweep of a plan that holds the high-impedance sweep: one row per point of its grid, each within 1 mV.
 pub fn read_sweeps(plan: &SweepPlan, pinout: &Pinout, folder: &Path) -> Result<SweepRun> {
     let mut files = read_sweep_files(plan, pinout, folder)?;
     let (v, hiz_terminals) = files.hiz.take().context("the session wrote no high-impedance sweep")?;
@@ -1120,15 +1127,15 @@ mod tests {
         let folder = std::env::temp_dir().join(format!("efferent-read-sweeps-{}-{}", name, std::process::id()));
         std::fs::create_dir_all(&folder).unwrap();
         let vcc = 3.3;
-        let axis = deck::SweepAxis::new(vcc);
+        let grid = deck::SweepGrid::new(vcc).unwrap();
         let mut text = String::from(if with_current { "v-sweep v(pad) i(vpad)\n" } else { "v-sweep v(pad)\n" });
         for index in 0..rows {
-            let v = if index + 1 == rows { last } else { axis.first + index as f64 * axis.step };
+            let v = if index + 1 == rows { last } else { grid.points[index] };
             let current = if with_current { format!(" {:e}", -1e-3 * v) } else { String::new() };
             text.push_str(&format!("{:e} {:e}{}\n", v, v, current));
         }
-        std::fs::write(folder.join(Sweep::HighImpedance.file()), text).unwrap();
-        let plan = SweepPlan { vcc, axis, sweeps: vec![Sweep::HighImpedance] };
+        let plan = SweepPlan { vcc, grid, sweeps: vec![Sweep::HighImpedance], prefix: "sweep" };
+        std::fs::write(folder.join(plan.file(Sweep::HighImpedance)), text).unwrap();
         (folder, plan)
     }
 
@@ -1149,7 +1156,7 @@ mod tests {
         assert!(format!("{:#}", read_sweeps(&plan, &pinout, &folder).unwrap_err()).contains("ends at"));
         let (folder, plan) = sweep_folder("column", 100, 6.6, false);
         assert!(format!("{:#}", read_sweeps(&plan, &pinout, &folder).unwrap_err()).contains("i(vpad)"));
-        std::fs::remove_file(folder.join(Sweep::HighImpedance.file())).unwrap();
+        std::fs::remove_file(folder.join(plan.file(Sweep::HighImpedance))).unwrap();
         assert!(format!("{:#}", read_sweeps(&plan, &pinout, &folder).unwrap_err()).contains("sweep_hiz.txt"));
 
         eprintln!("read sweeps: a plan without the high-impedance sweep fails");
@@ -1315,8 +1322,7 @@ mod tests {
         let case = Case::load(&Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases/gpiov2.toml")).unwrap();
         let configuration = case.configuration("weak_pullup").unwrap();
         let corner = case.corner("tt").unwrap();
-        let axis = deck::SweepAxis::new(3.3);
-        let v: Vec<f64> = (0..100).map(|index| axis.first + index as f64 * axis.step).collect();
+        let v = deck::SweepGrid::new(3.3).unwrap().points;
         let sweeps = Sweeps { vcc: 3.3, hiz: v.iter().map(|v| 1e-6 * v).collect(), hiz_vddio: vec![0.0; 100], low: None, high: None, v };
         let plan = deck::session(&case, configuration, corner, &Models::Header(PathBuf::from("/h.sp")), Path::new("/n.sp"), &ports_pinout(&case)).unwrap().plan;
 

@@ -220,11 +220,11 @@ impl Sweep {
         }
     }
 
-    pub fn file(self) -> &'static str {
+    pub fn tag(self) -> &'static str {
         match self {
-            Sweep::Low => "sweep_low.txt",
-            Sweep::High => "sweep_high.txt",
-            Sweep::HighImpedance => "sweep_hiz.txt",
+            Sweep::Low => "low",
+            Sweep::High => "high",
+            Sweep::HighImpedance => "hiz",
         }
     }
 
@@ -239,36 +239,109 @@ impl Sweep {
     }
 }
 
-/// Pad axis of every I-V sweep: -Vcc to 2Vcc in exactly 99 equal steps.
-#[derive(Debug, Clone, Copy)]
-pub struct SweepAxis {
-    pub first: f64,
-    pub last: f64,
+/// Pad points of one corner's I-V sweeps, rising from -Vcc to 2Vcc in 99 equal steps.
+#[derive(Debug, Clone, PartialEq)]
+pub struct SweepGrid {
+    pub points: Vec<f64>,
+}
+
+/// A stretch of equal steps of a grid, run as one `dc` line.
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub struct DcLine {
+    pub start: f64,
     pub step: f64,
+    pub count: usize,
 }
 
-impl SweepAxis {
-    pub fn new(vcc: f64) -> SweepAxis {
-        SweepAxis { first: -vcc, last: 2.0 * vcc, step: 3.0 * vcc / (SWEEP_POINTS as f64 - 1.0) }
-    }
+// Steps that differ by less than this share one dc line, in volts
+const STEP_TOLERANCE: f64 = 1e-9;
 
-    /// Stop value of the `dc` line. ngspice drops the last point when rounding leaves the stop a hair past the final step, so the stop lies half a step beyond it.
+impl DcLine {
+    /// Stop value of the line. ngspice drops the last point when rounding leaves the stop a hair past the final step, so the stop lies half a step beyond it.
     pub fn stop(&self) -> f64 {
-        self.last + self.step / 2.0
-    }
-
-    /// Start, stop and step of the `dc` line, as the deck writes them.
-    pub fn fields(&self) -> [(&'static str, String); 3] {
-        [("start", number(self.first)), ("stop", number(self.stop())), ("step", number(self.step))]
+        self.start + (self.count as f64 - 0.5) * self.step
     }
 }
 
-/// The sweeps of one session.
+impl SweepGrid {
+    pub fn new(vcc: f64) -> Result<SweepGrid> {
+        if !(vcc.is_finite() && vcc > 0.0) {
+            bail!("a sweep grid needs a positive Vcc, not {}", vcc);
+        }
+        let step = 3.0 * vcc / (SWEEP_POINTS as f64 - 1.0);
+        let mut points: Vec<f64> = (0..SWEEP_POINTS).map(|index| -vcc + index as f64 * step).collect();
+        points[SWEEP_POINTS - 1] = 2.0 * vcc;
+        Ok(SweepGrid { points })
+    }
+
+    pub fn first(&self) -> f64 {
+        self.points[0]
+    }
+
+    pub fn last(&self) -> f64 {
+        self.points[self.points.len() - 1]
+    }
+
+    /// Midpoints of neighbouring points that lie below 0 V or above `vcc`: pad voltages that no table row comes from.
+    pub fn midpoints_outside(&self, vcc: f64) -> Result<SweepGrid> {
+        let points: Vec<f64> = self.points.windows(2).map(|pair| (pair[0] + pair[1]) / 2.0).filter(|&point| point < 0.0 || point > vcc).collect();
+        if points.is_empty() {
+            bail!("the sweep grid has no midpoint below 0 V or above {} V", vcc);
+        }
+        Ok(SweepGrid { points })
+    }
+
+    /// The grid as `dc` lines of equal steps, in order.
+    pub fn dc_lines(&self) -> Vec<DcLine> {
+        let mut lines = Vec::new();
+        let mut index = 0;
+        while index < self.points.len() {
+            let start = self.points[index];
+            if index + 1 == self.points.len() {
+                lines.push(DcLine { start, step: 1.0, count: 1 });
+                break;
+            }
+            let step = self.points[index + 1] - start;
+            let mut count = 2;
+            while index + count < self.points.len() && (self.points[index + count] - self.points[index + count - 1] - step).abs() < STEP_TOLERANCE {
+                count += 1;
+            }
+            lines.push(DcLine { start, step, count });
+            index += count;
+        }
+        lines
+    }
+}
+
+/// The sweeps of one session, on one grid.
 #[derive(Debug, Clone)]
 pub struct SweepPlan {
     pub vcc: f64,
-    pub axis: SweepAxis,
+    pub grid: SweepGrid,
     pub sweeps: Vec<Sweep>,
+    /// Result files are named `<prefix>_<sweep>.txt`
+    pub prefix: &'static str,
+}
+
+impl SweepPlan {
+    /// Sweeps that the tables are made from.
+    pub fn tables(corner: &Corner, sweeps: &[Sweep]) -> Result<SweepPlan> {
+        Ok(SweepPlan { vcc: corner.vddio, grid: SweepGrid::new(corner.vddio)?, sweeps: sweeps.to_vec(), prefix: "sweep" })
+    }
+
+    /// Sweeps at the midpoints of the tables' grid below 0 V and above Vcc, which the bench holds the written tables to.
+    pub fn knee_check(corner: &Corner, sweeps: &[Sweep]) -> Result<SweepPlan> {
+        let grid = SweepGrid::new(corner.vddio)?.midpoints_outside(corner.vddio)?;
+        Ok(SweepPlan { vcc: corner.vddio, grid, sweeps: sweeps.to_vec(), prefix: "knee" })
+    }
+
+    pub fn file(&self, sweep: Sweep) -> String {
+        format!("{}_{}.txt", self.prefix, sweep.tag())
+    }
+
+    pub fn outputs(&self) -> Vec<String> {
+        self.sweeps.iter().map(|&sweep| self.file(sweep)).collect()
+    }
 }
 
 /// Timing of one fixture run that holds a rising and then a falling edge.
@@ -375,12 +448,6 @@ pub struct OffPlan {
     pub charge: Vec<(f64, String)>,
     pub thresholds_file: String,
     pub threshold_ramp: f64,
-}
-
-impl SweepPlan {
-    pub fn outputs(&self) -> Vec<String> {
-        self.sweeps.iter().map(|sweep| sweep.file().to_string()).collect()
-    }
 }
 
 impl Plan {
@@ -539,36 +606,53 @@ pub fn operating_point(
     )
 }
 
+/// The `dc` lines of one sweep over a grid, one per stretch of equal steps. Every line after the
+/// first appends its rows to the same file without a header, so the file reads as one sweep.
+fn dc_lines(grid: &SweepGrid, file: &str, vectors: &str) -> String {
+    let lines = grid.dc_lines();
+    let mut text = Vec::new();
+    for (index, line) in lines.iter().enumerate() {
+        if index == 1 {
+            text.push("set appendwrite\nunset wr_vecnames".to_string());
+        }
+        text.push(format!("dc vpad {} {} {}\nwrdata {} v(pad) {}", number(line.start), number(line.stop()), number(line.step), file, vectors));
+    }
+    if lines.len() > 1 {
+        text.push("set wr_vecnames\nunset appendwrite".to_string());
+    }
+    text.join("\n")
+}
+
 /// The dc sweeps of a session, in the order given.
-fn sweep_steps(configuration: &Configuration, corner: &Corner, pinout: &Pinout, which: &[Sweep]) -> Result<(Vec<String>, SweepPlan)> {
+fn sweep_steps(configuration: &Configuration, corner: &Corner, pinout: &Pinout, plan: &SweepPlan) -> Result<Vec<String>> {
     let vccd = corner.vccd;
     let data = pinout.source_of(Role::Data)?;
     let enable = pinout.source_of(Role::OutputEnable)?;
-    let currents = pinout.current_vectors();
-    let axis = SweepAxis::new(corner.vddio);
+    let currents = pinout.current_vectors().join(" ");
     let mut steps = Vec::new();
-    for sweep in which {
+    for &sweep in &plan.sweeps {
         let (data_level, enable_level) = match sweep {
             Sweep::Low => (0.0, 0.0),
             Sweep::High => (vccd, 0.0),
             Sweep::HighImpedance => (0.0, vccd),
         };
-        if *sweep != Sweep::HighImpedance && !configuration.drives() {
+        if sweep != Sweep::HighImpedance && !configuration.drives() {
             bail!("configuration {} has no driver, so it has no {} sweep", configuration.name, sweep.label());
         }
-        let mut values = vec![
-            ("label", sweep.label().to_string()),
-            ("data", data.clone()),
-            ("data_level", number(data_level)),
-            ("enable", enable.clone()),
-            ("enable_level", number(enable_level)),
-            ("file", sweep.file().to_string()),
-            ("currents", currents.join(" ")),
-        ];
-        values.extend(axis.fields());
-        steps.push(fill(SWEEP, &values)?);
+
+        steps.push(fill(
+            SWEEP,
+            &[
+                ("label", sweep.label().to_string()),
+                ("data", data.clone()),
+                ("data_level", number(data_level)),
+                ("enable", enable.clone()),
+                ("enable_level", number(enable_level)),
+                ("dc", dc_lines(&plan.grid, &plan.file(sweep), &currents)),
+            ],
+        )?);
     }
-    Ok((steps, SweepPlan { vcc: corner.vddio, axis, sweeps: which.to_vec() }))
+    Ok(steps)
 }
 
 /// Session text around the sweeps and the other analyses.
@@ -611,11 +695,13 @@ pub fn sweep_session(
     models: &Models,
     netlist: &Path,
     pinout: &Pinout,
-    which: &[Sweep],
-) -> Result<(String, SweepPlan)> {
-    let (sweeps, plan) = sweep_steps(configuration, corner, pinout, which)?;
-    let text = session_text(case, configuration, &configuration.name, corner, models, netlist, pinout, &sweeps, &[])?;
-    Ok((text, plan))
+    plans: &[SweepPlan],
+) -> Result<String> {
+    let mut sweeps = Vec::new();
+    for plan in plans {
+        sweeps.extend(sweep_steps(configuration, corner, pinout, plan)?);
+    }
+    session_text(case, configuration, &configuration.name, corner, models, netlist, pinout, &sweeps, &[])
 }
 
 /// A session that sweeps the pad from `start` to `stop` with the driver off and writes the pad and IN voltages.
@@ -662,7 +748,8 @@ pub fn session(
 ) -> Result<Deck> {
     let vcc = corner.vddio;
     let vccd = corner.vccd;
-    let (sweeps, sweep) = sweep_steps(configuration, corner, pinout, &Sweep::of(configuration))?;
+    let sweep = SweepPlan::tables(corner, &Sweep::of(configuration))?;
+    let sweeps = sweep_steps(configuration, corner, pinout, &sweep)?;
 
     // Transient and AC analyses
     let data = pinout.source_of(Role::Data)?;
@@ -784,7 +871,8 @@ pub fn driver_off_session(case: &Case, corner: &Corner, models: &Models, netlist
     let configuration = case.configuration(&case.driver_off)?;
     let vcc = corner.vddio;
     let vccd = corner.vccd;
-    let (sweeps, sweep) = sweep_steps(configuration, corner, pinout, &[Sweep::HighImpedance])?;
+    let sweep = SweepPlan::tables(corner, &[Sweep::HighImpedance])?;
+    let sweeps = sweep_steps(configuration, corner, pinout, &sweep)?;
     let data = pinout.source_of(Role::Data)?;
     let enable = pinout.source_of(Role::OutputEnable)?;
     let current_list = pinout.current_vectors().join(" ");
@@ -945,17 +1033,11 @@ mod tests {
         assert!(error.contains("AMUXBUS_A, which is not a driven pin"), "{error}");
     }
 
-    /// Rows and pad values of a `dc` sweep of a resistor over the axis of `vcc`.
-    fn ngspice_sweep(name: &str, vcc: f64, stop: f64) -> Vec<f64> {
-        let axis = SweepAxis::new(vcc);
-        let folder = std::env::temp_dir().join(format!("efferent-axis-{}-{}", name, std::process::id()));
+    /// Pad values of a resistor swept over a grid by the session's own `dc` lines.
+    fn ngspice_sweep(name: &str, grid: &SweepGrid) -> crate::parse::Data {
+        let folder = std::env::temp_dir().join(format!("efferent-grid-{}-{}", name, std::process::id()));
         std::fs::create_dir_all(&folder).unwrap();
-        let deck = format!(
-            "* axis\nvpad pad 0 dc 0\nr1 pad 0 1k\n.control\nset wr_singlescale\nset wr_vecnames\ndc vpad {} {} {}\nwrdata sweep.txt v(pad)\n.endc\n.end\n",
-            number(axis.first),
-            number(stop),
-            number(axis.step)
-        );
+        let deck = format!("* grid\nvpad pad 0 dc 0\nr1 pad 0 1k\n.control\nset wr_singlescale\nset wr_vecnames\n{}\n.endc\n.end\n", dc_lines(grid, "sweep.txt", "i(vpad)"));
         std::fs::write(folder.join("deck.sp"), deck).unwrap();
         let status = std::process::Command::new("ngspice")
             .args(["-b", "deck.sp"])
@@ -965,29 +1047,46 @@ mod tests {
             .status()
             .expect("ngspice must be on PATH for this test");
         assert!(status.success());
-        let data = crate::parse::read_wrdata(&folder.join("sweep.txt")).unwrap();
-        data.column("v(pad)").unwrap().to_vec()
+        crate::parse::read_wrdata(&folder.join("sweep.txt")).unwrap()
     }
 
     #[test]
-    fn sweep_axis_holds_one_hundred_points_at_every_corner() {
+    fn sweep_grid_runs_in_ngspice_at_every_corner() {
         let case = case();
         for corner in &case.corners {
-            eprintln!("sweep axis: {} (Vcc {} V) in ngspice", corner.name, corner.vddio);
             let vcc = corner.vddio;
-            let axis = SweepAxis::new(vcc);
-            assert!((axis.step * 99.0 - 3.0 * vcc).abs() < 1e-12);
-            assert!((axis.stop() - (2.0 * vcc + 1.5 * vcc / 99.0)).abs() < 1e-12);
-            let values = ngspice_sweep(&corner.name, vcc, axis.stop());
-            assert_eq!(values.len(), SWEEP_POINTS, "{}", corner.name);
-            assert!((values[0] + vcc).abs() < 1e-3);
-            assert!((values[SWEEP_POINTS - 1] - 2.0 * vcc).abs() < 1e-3, "{} ends at {}", corner.name, values[SWEEP_POINTS - 1]);
+            let grid = SweepGrid::new(vcc).unwrap();
+            eprintln!("sweep grid: {} (Vcc {} V), {} points in ngspice", corner.name, vcc, grid.points.len());
+            assert_eq!(grid.points.len(), SWEEP_POINTS);
+            assert_eq!((grid.first(), grid.last()), (-vcc, 2.0 * vcc));
+            let data = ngspice_sweep(&corner.name, &grid);
+            crate::parse::check_sweep(&data, "v(pad)", &grid.points).unwrap();
+
+            let knee = grid.midpoints_outside(vcc).unwrap();
+            eprintln!("sweep grid: {} knee points at {}, each between two grid points, in ngspice", knee.points.len(), corner.name);
+            assert!(knee.points.iter().all(|&point| point < 0.0 || point > vcc));
+            let data = ngspice_sweep(&format!("{}-knee", corner.name), &knee);
+            crate::parse::check_sweep(&data, "v(pad)", &knee.points).unwrap();
+            let current = data.column("i(vpad)").unwrap();
+            assert!(knee.points.iter().zip(current).all(|(v, i)| (i + v / 1e3).abs() < 1e-9), "the appended rows carry their own currents");
         }
 
-        eprintln!("sweep axis: a stop a whole step past 2Vcc gives a 101st point, which the sweep check refuses");
-        let axis = SweepAxis::new(3.3);
-        let values = ngspice_sweep("long", 3.3, axis.last + axis.step);
-        assert_eq!(values.len(), SWEEP_POINTS + 1);
+        eprintln!("sweep grid: an uneven grid runs as three dc lines and reads back as one sweep");
+        let uneven = SweepGrid { points: vec![-1.0, -0.9, -0.8, -0.75, -0.7, -0.65, 1.0] };
+        let lines = uneven.dc_lines();
+        assert_eq!(lines.len(), 3);
+        assert_eq!((lines[0].count, lines[1].count, lines[2].count), (3, 3, 1));
+        assert!((lines[1].step - 0.05).abs() < 1e-12 && lines[2].start == 1.0);
+        let data = ngspice_sweep("uneven", &uneven);
+        crate::parse::check_sweep(&data, "v(pad)", &uneven.points).unwrap();
+
+        eprintln!("sweep grid: a sweep with one row past its plan is refused");
+        let data = ngspice_sweep("long", &SweepGrid { points: vec![-1.0, -0.9, -0.8, -0.7] });
+        assert!(format!("{:#}", crate::parse::check_sweep(&data, "v(pad)", &[-1.0, -0.9, -0.8]).unwrap_err()).contains("4 rows"));
+
+        eprintln!("sweep grid: no Vcc, and a grid with nothing outside the rails, are refused");
+        assert!(SweepGrid::new(0.0).is_err() && SweepGrid::new(f64::NAN).is_err());
+        assert!(SweepGrid { points: vec![0.1, 0.2, 0.3] }.midpoints_outside(1.0).is_err());
     }
 
     #[test]
@@ -1080,8 +1179,8 @@ mod tests {
         let pinout = Pinout::new(&case, &ports(&case)).unwrap();
         let corner = case.corner("ss").unwrap();
         let models = Models::Header(PathBuf::from("/nowhere/header.sp"));
-        let (text, plan) =
-            sweep_session(&case, case.configuration("strong_fast").unwrap(), corner, &models, Path::new("/nowhere/pad.sp"), &pinout, &[Sweep::HighImpedance]).unwrap();
+        let plan = SweepPlan::tables(corner, &[Sweep::HighImpedance]).unwrap();
+        let text = sweep_session(&case, case.configuration("strong_fast").unwrap(), corner, &models, Path::new("/nowhere/pad.sp"), &pinout, std::slice::from_ref(&plan)).unwrap();
         assert_eq!(plan.outputs(), vec!["sweep_hiz.txt".to_string()]);
         assert_eq!(text.matches("\ndc vpad ").count(), 1);
         assert!(!text.contains("\ntran ") && !text.contains("\nac "));
@@ -1105,7 +1204,9 @@ mod tests {
         }
 
         eprintln!("deck: input-only has no output-low sweep");
-        assert!(sweep_session(&case, case.configuration("input_only").unwrap(), corner, &models, Path::new("/n.sp"), &pinout, &[Sweep::Low]).is_err());
+        let low = SweepPlan::knee_check(corner, &[Sweep::Low]).unwrap();
+        assert_eq!(low.outputs(), vec!["knee_low.txt".to_string()]);
+        assert!(sweep_session(&case, case.configuration("input_only").unwrap(), corner, &models, Path::new("/n.sp"), &pinout, &[low]).is_err());
     }
 
     #[test]

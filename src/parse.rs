@@ -180,16 +180,17 @@ pub fn read_wrdata(path: &Path) -> Result<Data> {
     })
 }
 
-/// Checks that a DC sweep ran to completion over the planned points.
-pub fn check_sweep(data: &Data, scale: &str, start: f64, stop: f64, points: usize) -> Result<()> {
+/// Checks that a DC sweep ran to completion over the planned points: one row per point, in order, each within the sweep tolerance.
+pub fn check_sweep(data: &Data, scale: &str, points: &[f64]) -> Result<()> {
     let file = data.path.display();
-    if !(start.is_finite() && stop.is_finite() && start < stop) {
-        bail!("{file}: sweep of `{scale}` from {start} to {stop} must rise between finite limits");
+    if points.is_empty() || points.iter().any(|point| !point.is_finite()) || points.windows(2).any(|pair| pair[1] <= pair[0]) {
+        bail!("{file}: sweep of `{scale}` must be planned on rising finite points");
     }
-    if data.rows() != points {
+    if data.rows() != points.len() {
         bail!(
-            "{file}: sweep holds {} rows, expected exactly {points}",
-            data.rows()
+            "{file}: sweep holds {} rows, expected exactly {}",
+            data.rows(),
+            points.len()
         );
     }
     let values = data.column(scale)?;
@@ -198,6 +199,7 @@ pub fn check_sweep(data: &Data, scale: &str, start: f64, stop: f64, points: usiz
     };
 
     // Compare both ends with the planned limits
+    let (start, stop) = (points[0], points[points.len() - 1]);
     if !within(*first, start, SWEEP_TOLERANCE) {
         bail!(
             "{file}: `{scale}` starts at {first:e}, more than {SWEEP_TOLERANCE:e} from the planned start {start:e}"
@@ -217,6 +219,16 @@ pub fn check_sweep(data: &Data, scale: &str, start: f64, stop: f64, points: usiz
                 index + 3,
                 pair[0],
                 pair[1]
+            );
+        }
+    }
+
+    // Hold every row to its planned point
+    for (index, (value, point)) in values.iter().zip(points).enumerate() {
+        if !within(*value, *point, SWEEP_TOLERANCE) {
+            bail!(
+                "{file}:{}: `{scale}` is {value:e}, more than {SWEEP_TOLERANCE:e} from the planned point {point:e}",
+                index + 2
             );
         }
     }
@@ -496,6 +508,10 @@ mod tests {
             .collect()
     }
 
+    fn planned(start: f64, stop: f64, points: usize) -> Vec<f64> {
+        sweep_rows(start, stop, points).iter().map(|row| row[0]).collect()
+    }
+
     fn sweep_file(dir: &Path, name: &str, rows: &[Vec<f64>]) -> Data {
         let path = write(
             dir,
@@ -725,7 +741,7 @@ mod tests {
         eprintln!("sweep: 100 rows from -1.65 V to 3.3 V");
         let dir = scratch("sweep-good");
         let data = sweep_file(&dir, "sweep.dat", &sweep_rows(-1.65, 3.3, 100));
-        check_sweep(&data, "v-sweep", -1.65, 3.3, 100).expect("planned sweep");
+        check_sweep(&data, "v-sweep", &planned(-1.65, 3.3, 100)).expect("planned sweep");
     }
 
     #[test]
@@ -738,7 +754,7 @@ mod tests {
                 &format!("sweep{points}.dat"),
                 &sweep_rows(-1.65, 3.3, points),
             );
-            let message = failure(check_sweep(&data, "v-sweep", -1.65, 3.3, 100));
+            let message = failure(check_sweep(&data, "v-sweep", &planned(-1.65, 3.3, 100)));
             assert!(message.contains(&format!("sweep{points}.dat")), "{message}");
             assert!(
                 message.contains(&format!("{points} rows")) && message.contains("100"),
@@ -760,7 +776,7 @@ mod tests {
             let mut rows = sweep_rows(-1.65, 3.3, 100);
             rows[99][0] = 3.3 + offset;
             let data = sweep_file(&dir, "last.dat", &rows);
-            let result = check_sweep(&data, "v-sweep", -1.65, 3.3, 100);
+            let result = check_sweep(&data, "v-sweep", &planned(-1.65, 3.3, 100));
             if passes {
                 result.expect("inside 1 mV");
             } else {
@@ -786,7 +802,7 @@ mod tests {
             let mut rows = sweep_rows(-1.65, 3.3, 100);
             rows[0][0] = -1.65 + offset;
             let data = sweep_file(&dir, "first.dat", &rows);
-            let result = check_sweep(&data, "v-sweep", -1.65, 3.3, 100);
+            let result = check_sweep(&data, "v-sweep", &planned(-1.65, 3.3, 100));
             if passes {
                 result.expect("inside 1 mV");
             } else {
@@ -807,34 +823,63 @@ mod tests {
         let mut rows = sweep_rows(-1.65, 3.3, 100);
         rows.swap(40, 41);
         let data = sweep_file(&dir, "swap.dat", &rows);
-        let message = failure(check_sweep(&data, "v-sweep", -1.65, 3.3, 100));
+        let message = failure(check_sweep(&data, "v-sweep", &planned(-1.65, 3.3, 100)));
         assert!(message.contains("swap.dat:43:"), "{message}");
 
         eprintln!("sweep: a repeated point");
         let mut rows = sweep_rows(-1.65, 3.3, 100);
         rows[61][0] = rows[60][0];
         let data = sweep_file(&dir, "repeat.dat", &rows);
-        assert!(failure(check_sweep(&data, "v-sweep", -1.65, 3.3, 100)).contains("repeat.dat:63:"));
+        assert!(failure(check_sweep(&data, "v-sweep", &planned(-1.65, 3.3, 100))).contains("repeat.dat:63:"));
 
         eprintln!("sweep: nested sweep restarts the scale");
         let mut rows = sweep_rows(-1.65, 3.3, 50);
         rows.extend(sweep_rows(-1.65, 3.3, 50));
         let data = sweep_file(&dir, "nested.dat", &rows);
-        assert!(failure(check_sweep(&data, "v-sweep", -1.65, 3.3, 100)).contains("nested.dat:52:"));
+        assert!(failure(check_sweep(&data, "v-sweep", &planned(-1.65, 3.3, 100))).contains("nested.dat:52:"));
 
         eprintln!("sweep: NaN placed in a scale built by hand");
         let mut data = sweep_file(&dir, "hand.dat", &sweep_rows(-1.65, 3.3, 100));
         data.columns[0][99] = f64::NAN;
-        assert!(failure(check_sweep(&data, "v-sweep", -1.65, 3.3, 100)).contains("ends at NaN"));
+        assert!(failure(check_sweep(&data, "v-sweep", &planned(-1.65, 3.3, 100))).contains("ends at NaN"));
         data.columns[0][99] = 3.3;
         data.columns[0][50] = f64::NAN;
-        assert!(failure(check_sweep(&data, "v-sweep", -1.65, 3.3, 100)).contains("hand.dat:52:"));
+        assert!(failure(check_sweep(&data, "v-sweep", &planned(-1.65, 3.3, 100))).contains("hand.dat:52:"));
 
         eprintln!("sweep: missing scale column and reversed limits");
         let data = sweep_file(&dir, "scale.dat", &sweep_rows(-1.65, 3.3, 100));
-        assert!(failure(check_sweep(&data, "v(nokit)", -1.65, 3.3, 100)).contains("v(nokit)"));
-        assert!(failure(check_sweep(&data, "v-sweep", 3.3, -1.65, 100)).contains("scale.dat"));
-        assert!(failure(check_sweep(&data, "v-sweep", f64::NAN, 3.3, 100)).contains("scale.dat"));
+        assert!(failure(check_sweep(&data, "v(nokit)", &planned(-1.65, 3.3, 100))).contains("v(nokit)"));
+        assert!(failure(check_sweep(&data, "v-sweep", &planned(3.3, -1.65, 100))).contains("scale.dat"));
+        assert!(failure(check_sweep(&data, "v-sweep", &planned(f64::NAN, 3.3, 100))).contains("scale.dat"));
+    }
+
+    #[test]
+    fn sweep_rows_on_their_planned_points() {
+        let dir = scratch("sweep-points");
+        let mut points = planned(-1.65, 3.3, 100);
+        points.extend([3.305, 3.31]);
+        points.sort_by(f64::total_cmp);
+        let rows: Vec<Vec<f64>> = points.iter().map(|&voltage| vec![voltage, voltage * 0.999, -voltage / 1e3]).collect();
+        let data = sweep_file(&dir, "uneven.dat", &rows);
+        check_sweep(&data, "v-sweep", &points).expect("uneven plan");
+        for (offset, passes) in [(1.1e-3, false), (-1.1e-3, false), (0.9e-3, true), (-0.9e-3, true)] {
+            eprintln!("sweep: a middle row {offset:+e} V from its planned point");
+            let mut moved = points.clone();
+            moved[40] += offset;
+            let result = check_sweep(&data, "v-sweep", &moved);
+            if passes {
+                result.expect("inside 1 mV");
+            } else {
+                let message = failure(result);
+                assert!(message.contains("uneven.dat:42:") && message.contains("planned point"), "{message}");
+            }
+        }
+
+        eprintln!("sweep: a plan that does not rise is refused");
+        let mut bent = points.clone();
+        bent.swap(10, 11);
+        assert!(failure(check_sweep(&data, "v-sweep", &bent)).contains("rising finite points"));
+        assert!(failure(check_sweep(&data, "v-sweep", &[])).contains("rising finite points"));
     }
 
     // Transient check
@@ -1023,7 +1068,7 @@ wrdata tran.dat v(a)
         assert!(success, "ngspice failed, see {}", log.display());
         check_log(&log).expect("good log");
         let sweep = read_wrdata(&dir.join("sweep.dat")).expect("sweep result");
-        check_sweep(&sweep, "v-sweep", -1.65, 3.3, 100).expect("good sweep");
+        check_sweep(&sweep, "v-sweep", &planned(-1.65, 3.3, 100)).expect("good sweep");
         let transient = read_wrdata(&dir.join("tran.dat")).expect("transient result");
         check_transient(&transient, 7.3e-9).expect("good transient");
     }
@@ -1077,7 +1122,7 @@ wrdata abort.dat v(a) i(v1)
 
         eprintln!("ngspice: short file from the aborted sweep");
         let data = read_wrdata(&dir.join("abort.dat")).expect("short but well-formed file");
-        let message = failure(check_sweep(&data, "v-sweep", 0.0, 100.0, 101));
+        let message = failure(check_sweep(&data, "v-sweep", &planned(0.0, 100.0, 101)));
         assert!(message.contains("rows"), "{message}");
     }
 

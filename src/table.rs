@@ -244,6 +244,69 @@ pub fn clamp_split_error_pct(
     Ok(worst)
 }
 
+/// Current below which the knee check takes the transistor's current as this much, so that its 5%
+/// bound is never tighter than the 0.1 mA current floor.
+pub const KNEE_FLOOR: f64 = 2e-3;
+
+/// The written tables of one column that an IBIS simulator adds for one state of the driver.
+pub struct StateTables<'a> {
+    pub gnd: (&'a [f64], &'a [f64]),
+    pub power: (&'a [f64], &'a [f64]),
+    pub driver: Option<Driver<'a>>,
+}
+
+/// The driver's table of a driven state: [Pulldown] against Vout, [Pullup] against Vcc - Vout.
+pub enum Driver<'a> {
+    Pulldown(&'a [f64], &'a [f64]),
+    Pullup(&'a [f64], &'a [f64]),
+}
+
+impl StateTables<'_> {
+    /// Pad current into the buffer at `pad`, read by linear interpolation.
+    pub fn current(&self, vcc: f64, pad: f64) -> f64 {
+        let clamps = interp(self.gnd.0, self.gnd.1, pad) + interp(self.power.0, self.power.1, vcc - pad);
+        match &self.driver {
+            None => clamps,
+            Some(Driver::Pulldown(v, i)) => clamps + interp(v, i, pad),
+            Some(Driver::Pullup(v, i)) => clamps + interp(v, i, vcc - pad),
+        }
+    }
+}
+
+/// Worst error of a state's tables against transistor points, in percent of the transistor's
+/// current taken as at least `floor`, and the pad voltage where it lies.
+pub fn state_error_pct(tables: &StateTables, vcc: f64, v: &[f64], current: &[f64], floor: f64) -> Result<(f64, f64)> {
+    check_points("GND clamp table", tables.gnd.0, tables.gnd.1)?;
+    check_points("POWER clamp table", tables.power.0, tables.power.1)?;
+    match &tables.driver {
+        Some(Driver::Pulldown(x, y)) => check_points("pulldown table", x, y)?,
+        Some(Driver::Pullup(x, y)) => check_points("pullup table", x, y)?,
+        None => {}
+    }
+    if v.len() == 1 && current.len() == 1 {
+        check_finite("transistor point", &[v[0], current[0]])?;
+    } else {
+        check_points("transistor points (v, current)", v, current)?;
+    }
+    check_floor(floor)?;
+    if !(vcc.is_finite() && vcc > 0.0) {
+        bail!("state check: vcc = {vcc} must be a positive number");
+    }
+
+    // Compare at every point, keeping the first of equal errors
+    let mut worst: Option<(f64, f64)> = None;
+    for (&pad, &transistor) in v.iter().zip(current) {
+        let error = (tables.current(vcc, pad) - transistor).abs() / transistor.abs().max(floor) * 100.0;
+        if !error.is_finite() {
+            bail!("state check: error at {pad} V is {error}");
+        }
+        if worst.is_none_or(|(largest, _)| error > largest) {
+            worst = Some((error, pad));
+        }
+    }
+    worst.ok_or_else(|| anyhow::anyhow!("state check: no transistor point"))
+}
+
 pub fn load_line(v: &[f64], current: &[f64], r_fixture: f64, v_fixture: f64) -> Result<f64> {
     check_points("load line buffer current", v, current)?;
     if !(r_fixture.is_finite() && r_fixture > 0.0) {
@@ -919,6 +982,76 @@ mod tests {
         )
         .unwrap();
         assert!((error - 0.5).abs() < 1e-9, "{error}");
+    }
+
+    #[test]
+    fn state_error_by_hand() {
+        let gnd = (vec![-2.0, -1.0, 0.0, 2.0], vec![-0.2, -0.05, 0.0, 0.0]);
+        let power = (vec![-2.0, 0.0, 2.0], vec![0.3, 0.0, 0.0]);
+        let pulldown = (vec![-1.0, 0.0, 1.0, 2.0], vec![-0.01, 0.0, 0.01, 0.012]);
+        let pullup = (vec![-2.0, -1.0, 0.0, 1.0], vec![-0.04, -0.02, 0.0, 0.01]);
+
+        eprintln!("state check: output low at -0.5 V adds -25 mA of GND clamp and -5 mA of pulldown against -31.5 mA");
+        let low = StateTables { gnd: (&gnd.0, &gnd.1), power: (&power.0, &power.1), driver: Some(Driver::Pulldown(&pulldown.0, &pulldown.1)) };
+        let (error, at) = state_error_pct(&low, 1.0, &[-0.5], &[-0.0315], KNEE_FLOOR).unwrap();
+        assert!((error - 100.0 * 0.0015 / 0.0315).abs() < 1e-9 && at == -0.5, "{error}");
+
+        eprintln!("state check: output high at 2 V reads the POWER clamp and the pullup at Vcc - V = -1 V");
+        let high = StateTables { gnd: (&gnd.0, &gnd.1), power: (&power.0, &power.1), driver: Some(Driver::Pullup(&pullup.0, &pullup.1)) };
+        let (error, _) = state_error_pct(&high, 1.0, &[2.0], &[0.1], KNEE_FLOOR).unwrap();
+        assert!((error - 30.0).abs() < 1e-9, "{error}");
+
+        eprintln!("state check: driver off adds the two clamps alone");
+        let off = StateTables { gnd: (&gnd.0, &gnd.1), power: (&power.0, &power.1), driver: None };
+        assert!((off.current(1.0, 2.0) - 0.15).abs() < 1e-12 && (off.current(1.0, -1.5) + 0.125).abs() < 1e-12);
+    }
+
+    #[test]
+    fn state_error_floor_and_worst() {
+        let x = vec![-1.0, 0.0];
+        let zero = vec![0.0, 0.0];
+        let flat = |current: f64| vec![current, current];
+
+        eprintln!("state check: 0.1 mA off at 1.8 mA is taken against the 2 mA floor, at 2.1 mA against itself");
+        let below = flat(-1.9e-3);
+        let tables = StateTables { gnd: (&x, &below), power: (&x, &zero), driver: None };
+        let (error, _) = state_error_pct(&tables, 1.0, &[-0.5], &[-1.8e-3], KNEE_FLOOR).unwrap();
+        assert!((error - 5.0).abs() < 1e-9, "{error}");
+        let above = flat(-2.2e-3);
+        let tables = StateTables { gnd: (&x, &above), power: (&x, &zero), driver: None };
+        let (error, _) = state_error_pct(&tables, 1.0, &[-0.5], &[-2.1e-3], KNEE_FLOOR).unwrap();
+        assert!((error - 100.0 / 21.0).abs() < 1e-9, "{error}");
+
+        eprintln!("state check: the larger error wins in either order, with its own pad voltage");
+        let level = flat(-0.05);
+        let tables = StateTables { gnd: (&x, &level), power: (&x, &zero), driver: None };
+        let (first, at_first) = state_error_pct(&tables, 1.0, &[-0.5, 2.0], &[-0.04, -0.06], KNEE_FLOOR).unwrap();
+        let (second, at_second) = state_error_pct(&tables, 1.0, &[-0.5, 2.0], &[-0.06, -0.04], KNEE_FLOOR).unwrap();
+        assert!((first - 25.0).abs() < 1e-9 && (second - 25.0).abs() < 1e-9, "{first} {second}");
+        assert_eq!((at_first, at_second), (-0.5, 2.0));
+    }
+
+    #[test]
+    fn state_error_rejects_bad_inputs() {
+        let x = vec![-1.0, 0.0];
+        let y = vec![-1e-3, 0.0];
+        let tables = StateTables { gnd: (&x, &y), power: (&x, &y), driver: None };
+        for (label, v, current, vcc, floor) in [
+            ("no point", vec![], vec![], 1.0, KNEE_FLOOR),
+            ("one current short", vec![-0.5, 2.0], vec![-1e-3], 1.0, KNEE_FLOOR),
+            ("a current that is not a number", vec![-0.5, 2.0], vec![f64::NAN, 1e-3], 1.0, KNEE_FLOOR),
+            ("points out of order", vec![2.0, -0.5], vec![1e-3, -1e-3], 1.0, KNEE_FLOOR),
+            ("no Vcc", vec![-0.5, 2.0], vec![-1e-3, 1e-3], f64::NAN, KNEE_FLOOR),
+            ("no floor", vec![-0.5, 2.0], vec![-1e-3, 1e-3], 1.0, 0.0),
+        ] {
+            eprintln!("state check: {label} fails");
+            assert!(state_error_pct(&tables, vcc, &v, &current, floor).is_err(), "{label}");
+        }
+
+        eprintln!("state check: a driver table that does not rise fails");
+        let bent = vec![0.0, -1.0];
+        let tables = StateTables { gnd: (&x, &y), power: (&x, &y), driver: Some(Driver::Pullup(&bent, &y)) };
+        assert!(format!("{:#}", state_error_pct(&tables, 1.0, &[-0.5], &[-1e-3], KNEE_FLOOR).unwrap_err()).contains("pullup table"));
     }
 
     #[test]
