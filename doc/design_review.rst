@@ -537,3 +537,38 @@ Each row is a failing case found in the plan or in the work, with what was done 
      - minor
      - The second method reads the table back from the written file (0.2162% against 0.2162%), and the round trip now also compares at every row of the table, reading the run between its points, as the proof already compared on both grids.
      - ``closure_figure_agrees_with_a_second_method``; ``round_trip::tests::worst_lies_at_a_point_of_either_curve``.
+   * - WR-73
+     - Each corner's I-V sweep took 99 equal steps, so a clamp knee held one or two points and every written column was interpolated across it. At the midpoints the tables erred by 58.8%, 21.7% and 62.4% of the current (tt, ss, ff).
+     - serious
+     - The sweeps take 10 mV steps from 0.25 V to 1.5 V beyond each rail, and the bench holds every table to fresh transistor points between the sweep points.
+     - Spec row ``iv_unseen``; ``unseen_point_agrees_with_an_operating_point``; ``scripts/probes/clamp_knee/knee.py``.
+   * - WR-74
+     - The row that holds the tables between sweep points runs at one corner, so a knee window that suits tt but not ss or ff would pass (a window ending at 1.0 V: 1.01% at tt, 15.3% at ss).
+     - minor
+     - None needed. signoff runs the characterisation bench at tt, ss and ff, and each run judges its own column.
+     - ``signoff run`` (three corners); ``scripts/probes/clamp_knee/review/merge_window_margin.out``.
+   * - WR-75
+     - The row judges the models in ``build/ibis/left_out`` too, so a configuration whose tables miss cannot be left out and listed; it fails CI instead.
+     - minor
+     - None. A left-out model is still a written file, and its clamp tables are those of every model. Every model holds the row (2.03% at worst).
+     - Spec row ``iv_unseen``; ``scripts/probes/clamp_knee/review/left_out_gate.py``.
+   * - WR-76
+     - A sweep run as several ``dc`` lines appended to one file with ``appendwrite`` gets a header before every block, leaves ``appendwrite`` set for later ``wrdata`` lines, and grows a file left by an earlier run.
+     - minor
+     - The first line writes the file afresh, the appended lines run without ``wr_vecnames``, and both settings are restored after the last line.
+     - ``deck::tests::sweep_grid_runs_in_ngspice_at_every_corner``; ``scripts/probes/clamp_knee/review/endpoints/``.
+   * - WR-77
+     - The rail current steps where the input receiver switches (1.97 to 0.07 mA between 1.910 and 1.915 V at tt) with hysteresis, and linear interpolation on the grid errs by up to 80% there.
+     - minor
+     - No change from the 99-step grid. The playback's rail current between the thresholds stands in ``signoff/pending`` (``playback:rail_current_branch``). No ``dc`` line starts between 0 V and Vcc, so every sweep crosses the receiver's band rising.
+     - ``deck::tests::sweep_grid_runs_in_ngspice_at_every_corner``; ``scripts/probes/clamp_knee/review/rail_check.py``.
+   * - WR-78
+     - A row that samples only below 0 V and above Vcc leaves the driven tables between the rails unjudged (output low at 0.015 V: 3.53% at ff on the coarse steps).
+     - minor
+     - The row takes the midpoints of the whole grid from -Vcc to 2Vcc.
+     - Spec row ``iv_unseen``; ``scripts/probes/clamp_knee/review/merge_strong_fast_inside.out``.
+   * - WR-79
+     - With about 325 sweep points and 100 rows, the clamp split at the sweep's own points depends on the merge; a rebuilt merge gave 2.66% at ff against 1% with a 0.1 mA floor.
+     - minor
+     - None needed. The project's merge picks rows on the same 0.1 mA floor, and the clamp split held at 0.107%, 0.351% and 0.248% (tt, ss, ff).
+     - Spec row ``clamp_split``; ``scripts/probes/clamp_knee/review/split_own_points.py``.

@@ -177,7 +177,7 @@ The admittance at 2.5 GHz is not held to the shared one, because there the drive
      - method
    * - I-V sweeps (output low, output high)
      - configuration
-     - a ``dc`` sweep of the pad source from -Vcc to 2Vcc in 99 equal steps (100 points)
+     - a ``dc`` sweep of the pad source from -Vcc to 2Vcc in 99 equal steps, with 10 mV steps from 0.25 V to 1.5 V beyond each rail in place of the coarse points there
    * - I-V sweep (output disabled)
      - both
      - the same, held point by point in each configuration's session to the driver-off session's
@@ -225,15 +225,17 @@ The report gives both figures of every session, and the pull-up's resistance fro
 
 The edge window of a configuration must hold its slowest edge. strong_slow's pulldown settles 335 ns after the edge into 50 ohm to Vcc at ss, so its edges run 250 steps of 2 ns. weak_pullup's edges run 200 steps of 2 ns (400 ns), and its slowest edge, the falling one into 50 ohm to Vcc at ss, settles after 191 ns. ngspice sets the step from its truncation-error control while the pad moves fast, and the largest step only bounds it on the tail. Against the same sessions run with 1 ns steps, these edges differ by at most 0.53% of their swing (strong_slow at ff, rising into 50 ohm to ground) and settle within 0.1 ns of the same time (``scripts/probe_edge_step.py``, runs of 20 December 2026).
 
-The kit's models are read in ngspice's HSPICE compatibility mode, and the deck leaves that mode for the ``dc`` sweeps only. In it ngspice solves every sweep point as a new operating point, which needs gmin stepping at every point at ss and ff and settles the input buffer between its thresholds afresh at each point (design review, WR-1). Out of it each point starts from the one before, as on a slowly rising pad. The ``dc`` stop is written half a step past 2Vcc, because ngspice drops the last point when rounding leaves the stop a hair beyond the final step. A sweep must hold exactly 100 rows with both ends within 1 mV of -Vcc and 2Vcc, because ngspice writes a well-formed but short file when a sweep aborts.
+The kit's models are read in ngspice's HSPICE compatibility mode, and the deck leaves that mode for the ``dc`` sweeps only. In it ngspice solves every sweep point as a new operating point, which needs gmin stepping at every point at ss and ff and settles the input buffer between its thresholds afresh at each point (design review, WR-1). Out of it each point starts from the one before, as on a slowly rising pad. Each stretch of equal steps runs as one ``dc`` line, and every line after the first appends its rows to the sweep's file, so a sweep runs as five lines. Each stop is written half a step past its last point, because ngspice drops the last point when rounding leaves the stop a hair beyond the final step. A sweep must hold exactly one row per point of its grid, each within 1 mV, because ngspice writes a well-formed but short file when a sweep aborts.
+
+A clamp's current grows about tenfold in 70 mV. Between 0.33 V (ff) and 1.31 V (ss) beyond each rail, linear interpolation across one coarse step of 3Vcc/99 errs by more than a quarter of the 5% limit (5 mV sweeps of the main job's decks by ``scripts/probes/clamp_knee/knee.py``, 21 December 2026). The sweeps therefore take 10 mV steps in a window from 0.25 V to 1.5 V beyond each rail (``knee_from``, ``knee_to`` and ``knee_step`` in the case file's ``[simulation]``), and each sweep holds 324 points at ss, 326 at tt and 330 at ff.
 
 Between the input buffer's thresholds its supply current depends on the pad's history. The sweeps rise, so the rail current there is that of a rising pad, up to 1.9 mA more than on the falling branch at tt and 2.9 mA at ff (design review, WR-10). The I-V tables follow from the sweeps: [Pulldown] and [Pullup] are the driven sweeps less the disabled sweep, [Pullup] and [POWER Clamp] are tabled against Vcc minus Vout, and the disabled current is split at Vcc/2 between [GND Clamp] and [POWER Clamp]. The rail current, the VDDIO current of the disabled sweep that is not pad current, is written into the model as a commented table, because IBIS has no keyword for it.
 
-An edge must settle within 0.5% of its swing about the DC level that the corner's I-V tables give for its fixture, or the configuration fails. The three corners share one axis in each table of the model. Rows are picked where linear interpolation errs most, up to 100, and the report gives the worst reduction error of every table. [Ramp] takes 20% to 80% of the settled swing of the waveforms into 50 ohm (rising to ground, falling to Vcc). Vinh is the highest rising threshold and Vinl the lowest falling threshold over the three corners, and the report gives the hysteresis (rising less falling threshold) of each corner, 0.61 V at tt. On the 2 us ramps the thresholds lie close to those of ``dc`` sweeps of the pad in 5 mV steps: at tt the rising threshold was 1.9119 V against 1.9125 V and the falling one 1.3046 V against 1.3125 V (``input_thresholds_match_a_dc_sweep``, test run of 20 December 2026). C_comp is split into C_comp_power_clamp and C_comp_gnd_clamp by the terminal that returns the AC current, and, as the IBIS Quality Specification asks in section 5.1.1, the written min and max columns of the C_comp family hold the lowest and highest values.
+An edge must settle within 0.5% of its swing about the DC level that the corner's I-V tables give for its fixture, or the configuration fails. The three corners share one axis in each table of the model. Rows are picked where linear interpolation errs most against every point of every corner's sweep, up to 100, and the report gives the worst reduction error of every table. [Ramp] takes 20% to 80% of the settled swing of the waveforms into 50 ohm (rising to ground, falling to Vcc). Vinh is the highest rising threshold and Vinl the lowest falling threshold over the three corners, and the report gives the hysteresis (rising less falling threshold) of each corner, 0.61 V at tt. On the 2 us ramps the thresholds lie close to those of ``dc`` sweeps of the pad in 5 mV steps: at tt the rising threshold was 1.9119 V against 1.9125 V and the falling one 1.3046 V against 1.3125 V (``input_thresholds_match_a_dc_sweep``, test run of 20 December 2026). C_comp is split into C_comp_power_clamp and C_comp_gnd_clamp by the terminal that returns the AC current, and, as the IBIS Quality Specification asks in section 5.1.1, the written min and max columns of the C_comp family hold the lowest and highest values.
 
 With OE_N high the drive-mode and slew pins make no measurable difference to C_comp. In the main job of 20 December 2026, when every session still ran its own, the spread between configurations was below 0.2 aF at every corner, which is why C_comp and the other driver-off analyses now run once per corner.
 
-A model is written only when all three corners are present, the pin check of every corner passes, every written waveform ends within 2% of its swing of the DC level of the written I-V tables (IBIS Quality Specification, section 5.4.4), and the written clamp tables reproduce the disabled sweep within 1% of the current, with a floor of 0.1 mA.
+A model is written only when all three corners are present, the pin check of every corner passes, every written waveform ends within 2% of its swing of the DC level of the written I-V tables (IBIS Quality Specification, section 5.4.4), and the written clamp tables reproduce the disabled sweep at its own points within 1% of the current, with a floor of 0.1 mA. Between the sweep points the bench holds every written I-V table to fresh transistor points (see Sign-off).
 
 Supply current and pad charge
 -----------------------------
@@ -426,7 +428,7 @@ The figure code was compared once with a second method (``proof_figures_agree_wi
 Sign-off
 --------
 
-``signoff run signoff/efferent_drive.toml`` judges the models with two benches at each corner. The bench ``proof`` is described above. The bench ``characterisation`` calls ``efferent-drive bench``, which reads the list of models that the last main job wrote or left out (``build/ibis/run.toml``), builds those models again from the main job's cached runs, reruns the driver-off session's high-impedance sweep once at signoff's corner from signoff's model header and netlist, and prints the worst waveform endpoint distance and the worst clamp-split error of the written tables against the fresh disabled sweep, and the worst closure of the written models' playbacks at the corner's column. It prints each configuration's own figures as comment lines and names every configuration of the case file that the run did not write. A configuration that the main job refused loses its model from ``build/ibis``, so no model of an earlier run is left beside the list. Only a last line of SIGNOFF PASS is signed off. What is not built or not met yet stands in ``signoff/pending``, which CI prints on every run.
+``signoff run signoff/efferent_drive.toml`` judges the models with two benches at each corner. The bench ``proof`` is described above. The bench ``characterisation`` calls ``efferent-drive bench``, which reads the list of models that the last main job wrote or left out (``build/ibis/run.toml``), builds those models again from the main job's cached runs, reruns the driver-off session's high-impedance sweep once at signoff's corner from signoff's model header and netlist, and prints the worst waveform endpoint distance and the worst clamp-split error of the written tables against the fresh disabled sweep, and the worst closure of the written models' playbacks at the corner's column. It also sweeps, from the same header and netlist, the high-impedance state and every model's output-low and output-high states at the midpoints of the sweep grid, from -Vcc to 2Vcc, where no table row comes from. There it adds each model's written tables as an IBIS simulator adds them in the corner's column ([GND Clamp] at V, [POWER Clamp] at Vcc - V, and [Pulldown] at V or [Pullup] at Vcc - V) and prints the worst error in percent of the transistor's current, taken as at least 2 mA, as ``iv_unseen_pct``, which the spec row ``iv_unseen`` bounds at 5%. It prints each configuration's own figures as comment lines and names every configuration of the case file that the run did not write. A configuration that the main job refused loses its model from ``build/ibis``, so no model of an earlier run is left beside the list. Only a last line of SIGNOFF PASS is signed off. What is not built or not met yet stands in ``signoff/pending``, which CI prints on every run.
 
 Four planted faults, each a patch of the writer's output stage in ``tests/faults/`` whose first lines say that it is a deliberate test bug, check that the sign-off catches broken models. signoff applies each to a copy of the project and rebuilds it. The two that need the push-pull rows wait with them in ``signoff/pending`` and have no ``[[fault]]`` entry until those rows return.
 

@@ -124,44 +124,44 @@ pub fn run(case_path: &Path, options: &Options) -> Result<()> {
 
     // Rerun at this corner, from signoff's header and netlist, the analyses behind the printed figures: the
     // high-impedance sweep, which the driver-off session runs once for every configuration, and every state's
-    // sweep at the midpoints of the tables' grid outside the rails
-    eprintln!("bench: fresh high-impedance sweep and knee points at {} from signoff's header and netlist", corner.name);
+    // sweep at the midpoints of the tables' grid
+    eprintln!("bench: fresh high-impedance sweep and unseen points at {} from signoff's header and netlist", corner.name);
     let signoff_ports = ports(&netlist, &case.cell)?;
     let signoff_pinout = job::with_pad_net(Pinout::new(&case, &signoff_ports)?, &options.build)?;
     let signoff_models = Models::Header(header.clone());
     let off_configuration = case.configuration(&case.driver_off)?;
-    let plan = deck::SweepPlan::tables(&corner, &[Sweep::HighImpedance])?;
-    let off_knee = deck::SweepPlan::knee_check(&corner, &[Sweep::HighImpedance])?;
-    let deck = deck::sweep_session(&case, off_configuration, &corner, &signoff_models, &netlist, &signoff_pinout, &[plan.clone(), off_knee.clone()])?;
+    let plan = deck::SweepPlan::tables(&case.simulation, &corner, &[Sweep::HighImpedance])?;
+    let off_unseen = deck::SweepPlan::unseen(&case.simulation, &corner, &[Sweep::HighImpedance])?;
+    let deck = deck::sweep_session(&case, off_configuration, &corner, &signoff_models, &netlist, &signoff_pinout, &[plan.clone(), off_unseen.clone()])?;
     let mut fresh_jobs = vec![Job {
         name: format!("fresh/{}/{}", crate::case::DRIVER_OFF, corner.name),
         folder: folder.join("fresh").join(crate::case::DRIVER_OFF),
         deck,
-        outputs: plan.outputs().into_iter().chain(off_knee.outputs()).collect(),
+        outputs: plan.outputs().into_iter().chain(off_unseen.outputs()).collect(),
     }];
-    let mut knee_plans = Vec::new();
+    let mut unseen_plans = Vec::new();
     for name in &chosen {
         let configuration = case.configuration(name)?;
         let driven: Vec<Sweep> = Sweep::of(configuration).into_iter().filter(|sweep| *sweep != Sweep::HighImpedance).collect();
         if driven.is_empty() {
             continue;
         }
-        let knee = deck::SweepPlan::knee_check(&corner, &driven)?;
-        let deck = deck::sweep_session(&case, configuration, &corner, &signoff_models, &netlist, &signoff_pinout, std::slice::from_ref(&knee))?;
-        fresh_jobs.push(Job { name: format!("knee/{}/{}", name, corner.name), folder: folder.join("knee").join(name), deck, outputs: knee.outputs() });
-        knee_plans.push((name.clone(), knee));
+        let unseen = deck::SweepPlan::unseen(&case.simulation, &corner, &driven)?;
+        let deck = deck::sweep_session(&case, configuration, &corner, &signoff_models, &netlist, &signoff_pinout, std::slice::from_ref(&unseen))?;
+        fresh_jobs.push(Job { name: format!("unseen/{}/{}", name, corner.name), folder: folder.join("unseen").join(name), deck, outputs: unseen.outputs() });
+        unseen_plans.push((name.clone(), unseen));
     }
     let mut outcomes = ngspice::run_all(&fresh_jobs, options.workers, &options.cache)?.into_iter();
     let off_outcome = outcomes.next().context("no outcome of the fresh sweep")?.with_context(|| format!("bench run of the high-impedance sweep at {} failed", corner.name))?;
     let fresh_sweeps = characterise::read_sweeps(&plan, &signoff_pinout, &off_outcome.folder).with_context(|| format!("bench run of the high-impedance sweep at {}", corner.name))?.sweeps;
-    let mut knee_sweeps = characterise::read_pad_sweeps(&off_knee, &signoff_pinout, &off_outcome.folder).with_context(|| format!("bench knee points of the high-impedance sweep at {}", corner.name))?;
+    let mut unseen_sweeps = characterise::read_pad_sweeps(&off_unseen, &signoff_pinout, &off_outcome.folder).with_context(|| format!("bench's unseen points of the high-impedance sweep at {}", corner.name))?;
     let mut driven_sweeps = Vec::new();
-    for ((name, knee), outcome) in knee_plans.iter().zip(outcomes) {
-        let outcome = outcome.with_context(|| format!("bench run of {}'s knee points at {} failed", name, corner.name))?;
-        let sweeps = characterise::read_pad_sweeps(knee, &signoff_pinout, &outcome.folder).with_context(|| format!("bench knee points of {} at {}", name, corner.name))?;
+    for ((name, plan), outcome) in unseen_plans.iter().zip(outcomes) {
+        let outcome = outcome.with_context(|| format!("bench run of {}'s unseen points at {} failed", name, corner.name))?;
+        let sweeps = characterise::read_pad_sweeps(plan, &signoff_pinout, &outcome.folder).with_context(|| format!("bench's unseen points of {} at {}", name, corner.name))?;
         driven_sweeps.push((name.clone(), sweeps));
     }
-    let (_, off_v, off_current) = knee_sweeps.pop().context("the fresh session wrote no knee points")?;
+    let (_, off_v, off_current) = unseen_sweeps.pop().context("the fresh session wrote no unseen points")?;
 
     let column = [Column::Typ, Column::Min, Column::Max]
         .iter()
@@ -198,8 +198,8 @@ pub fn run(case_path: &Path, options: &Options) -> Result<()> {
         endpoints.extend(these);
         splits.push(this_split);
     }
-    // Knee points: every state of every model, its tables added as an IBIS simulator adds them
-    let mut knees = Vec::new();
+    // Unseen points: every state of every model, its tables added as an IBIS simulator adds them
+    let mut unseen_errors = Vec::new();
     for name in &chosen {
         let file = crate::reader::read(&manifest.model(&options.build.join("ibis"), name))?;
         let model = &file.model;
@@ -228,10 +228,10 @@ pub fn run(case_path: &Path, options: &Options) -> Result<()> {
                 _ => None,
             };
             let tables = table::StateTables { gnd: (&gnd.v, &gnd_column), power: (&power.v, &power_column), driver };
-            let (error, at) = table::state_error_pct(&tables, corner.vddio, v, current, table::KNEE_FLOOR)
-                .with_context(|| format!("knee points of {} {} at {}", name, sweep.label(), corner.name))?;
-            println!("* {} at {}: {} tables at {} knee points, worst {:.3}% at {:.3} V", name, corner.name, sweep.label(), v.len(), error, at);
-            knees.push(error);
+            let (error, at) = table::state_error_pct(&tables, corner.vddio, v, current, table::UNSEEN_FLOOR)
+                .with_context(|| format!("unseen points of {} {} at {}", name, sweep.label(), corner.name))?;
+            println!("* {} at {}: {} tables at {} unseen points, worst {:.3}% at {:.3} V", name, corner.name, sweep.label(), v.len(), error, at);
+            unseen_errors.push(error);
         }
     }
 
@@ -277,7 +277,7 @@ pub fn run(case_path: &Path, options: &Options) -> Result<()> {
     println!("endpoint_pct = {:.4}", endpoint);
     println!("clamp_split_pct = {:.4}", split);
     println!("closure_pct = {:.4}", closure);
-    println!("iv_knee_pct = {:.4}", worst(&knees).context("no model's tables were held to knee points")?);
+    println!("iv_unseen_pct = {:.4}", worst(&unseen_errors).context("no model's tables were held to unseen points")?);
     Ok(())
 }
 

@@ -164,6 +164,12 @@ pub struct Simulation {
     pub branch_frequency: f64,
     /// Pad bias of that reading, as a share of VDDIO.
     pub branch_bias: f64,
+    /// Start of each knee window of the I-V sweeps, in volts beyond its rail.
+    pub knee_from: f64,
+    /// End of each knee window, in volts beyond its rail.
+    pub knee_to: f64,
+    /// Pad step inside the knee windows, in volts.
+    pub knee_step: f64,
 }
 
 /// Steps and windows of the proof runs.
@@ -349,6 +355,12 @@ impl Case {
         }
         if simulation.edge_window_steps == 0 {
             bail!("[simulation] edge_window_steps must be at least 1");
+        }
+        if !(simulation.knee_from.is_finite() && simulation.knee_to.is_finite() && simulation.knee_from > 0.0 && simulation.knee_to > simulation.knee_from) {
+            bail!("[simulation] the knee window from {} V to {} V beyond each rail must start above 0 V and end beyond its start", simulation.knee_from, simulation.knee_to);
+        }
+        if !(simulation.knee_step.is_finite() && simulation.knee_step > 0.0 && simulation.knee_step <= simulation.knee_to - simulation.knee_from) {
+            bail!("[simulation] knee_step = {} must be positive and no longer than the knee window", simulation.knee_step);
         }
         self.validate_proof()
     }
@@ -605,6 +617,9 @@ threshold_ramp = 2e-6
 ccomp_frequency = 1e7
 branch_frequency = 2.5e9
 branch_bias = 0.8
+knee_from = 0.25
+knee_to = 1.5
+knee_step = 0.01
 
 [proof]
 fine_step = 5e-12
@@ -738,6 +753,18 @@ to_vddio = 0.5
         }
         load(&GOOD.replace("branch_bias = 0.8", "branch_bias = 0.999")).unwrap();
         assert!(message(load(&GOOD.replace("branch_frequency = 2.5e9\n", ""))).contains("branch_frequency"));
+    }
+
+    #[test]
+    fn knee_window_is_checked() {
+        eprintln!("case: a knee window that starts at the rail, ends before its start or holds no step is refused, one just inside passes");
+        for (from, to, step) in [("0.0", "1.5", "0.01"), ("0.25", "0.25", "0.01"), ("0.25", "0.2", "0.01"), ("0.25", "1.5", "0.0"), ("0.25", "1.5", "1.2501"), ("nan", "1.5", "0.01")] {
+            let text = GOOD.replace("knee_from = 0.25", &format!("knee_from = {from}")).replace("knee_to = 1.5", &format!("knee_to = {to}")).replace("knee_step = 0.01", &format!("knee_step = {step}"));
+            assert!(message(load(&text)).contains("knee"), "{from} {to} {step}");
+        }
+        load(&GOOD.replace("knee_step = 0.01", "knee_step = 1.25")).unwrap();
+        load(&GOOD.replace("knee_from = 0.25", "knee_from = 0.001")).unwrap();
+        assert!(message(load(&GOOD.replace("knee_step = 0.01\n", ""))).contains("knee_step"));
     }
 
     #[test]

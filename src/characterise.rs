@@ -662,8 +662,11 @@ fn combine(files: SweepFiles, vcc: f64, v: Vec<f64>, hiz_terminals: Terminals, b
     SweepRun { sweeps, balance, largest_current: largest, low_terminals: files.low.map(|(_, currents)| currents), hiz_terminals }
 }
 
+/// One sweep's state, pad voltages and pad currents into the buffer.
+pub type PadSweep = (Sweep, Vec<f64>, Vec<f64>);
+
 /// Pad voltage and pad current into the buffer of every sweep of a plan, each held to its grid.
-pub fn read_pad_sweeps(plan: &SweepPlan, pinout: &Pinout, folder: &Path) -> Result<Vec<(Sweep, Vec<f64>, Vec<f64>)>> {
+pub fn read_pad_sweeps(plan: &SweepPlan, pinout: &Pinout, folder: &Path) -> Result<Vec<PadSweep>> {
     let files = read_sweep_files(plan, pinout, folder)?;
     let found = [(Sweep::Low, files.low), (Sweep::High, files.high), (Sweep::HighImpedance, files.hiz)];
     Ok(found.into_iter().filter_map(|(sweep, file)| file.map(|(v, terminals)| (sweep, v, terminals.pad))).collect())
@@ -1122,13 +1125,15 @@ pub fn columns<'a>(case: &Case, configuration: &str, runs: &'a [CornerRun]) -> R
 mod tests {
     use super::*;
 
-    /// A high-impedance sweep file of `rows` rows from -Vcc to `last`, with or without the pad current.
-    fn sweep_folder(name: &str, rows: usize, last: f64, with_current: bool) -> (PathBuf, SweepPlan) {
+    /// A high-impedance sweep file of the grid's rows less `missing`, from -Vcc to `last`, with or without the pad current.
+    fn sweep_folder(name: &str, missing: usize, last: f64, with_current: bool) -> (PathBuf, SweepPlan) {
         let folder = std::env::temp_dir().join(format!("efferent-read-sweeps-{}-{}", name, std::process::id()));
         std::fs::create_dir_all(&folder).unwrap();
         let vcc = 3.3;
-        let grid = deck::SweepGrid::new(vcc).unwrap();
+        let case = Case::load(&Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases/gpiov2.toml")).unwrap();
+        let grid = deck::SweepGrid::new(vcc, &case.simulation).unwrap();
         let mut text = String::from(if with_current { "v-sweep v(pad) i(vpad)\n" } else { "v-sweep v(pad)\n" });
+        let rows = grid.points.len() - missing;
         for index in 0..rows {
             let v = if index + 1 == rows { last } else { grid.points[index] };
             let current = if with_current { format!(" {:e}", -1e-3 * v) } else { String::new() };
@@ -1143,18 +1148,19 @@ mod tests {
     fn sweeps_are_read_whole_or_refused() {
         let pinout = Pinout { ports: Vec::new(), pad_net: None };
 
-        eprintln!("read sweeps: 100 rows ending at 2Vcc give the pad current into the buffer");
-        let (folder, plan) = sweep_folder("whole", 100, 6.6, true);
+        eprintln!("read sweeps: every row of the grid, ending at 2Vcc, gives the pad current into the buffer");
+        let (folder, plan) = sweep_folder("whole", 0, 6.6, true);
         let run = read_sweeps(&plan, &pinout, &folder).unwrap();
-        assert_eq!(run.sweeps.v.len(), 100);
-        assert!((run.sweeps.hiz[99] - 6.6e-3).abs() < 1e-12);
+        let rows = plan.grid.points.len();
+        assert_eq!(run.sweeps.v.len(), rows);
+        assert!((run.sweeps.hiz[rows - 1] - 6.6e-3).abs() < 1e-12);
 
-        eprintln!("read sweeps: 99 rows, an end 2 mV short, a missing current column and a missing file fail");
-        let (folder, plan) = sweep_folder("short", 99, 6.6, true);
-        assert!(format!("{:#}", read_sweeps(&plan, &pinout, &folder).unwrap_err()).contains("exactly 100"));
-        let (folder, plan) = sweep_folder("end", 100, 6.598, true);
+        eprintln!("read sweeps: a row short, an end 2 mV short, a missing current column and a missing file fail");
+        let (folder, plan) = sweep_folder("short", 1, 6.6, true);
+        assert!(format!("{:#}", read_sweeps(&plan, &pinout, &folder).unwrap_err()).contains(&format!("exactly {}", rows)));
+        let (folder, plan) = sweep_folder("end", 0, 6.598, true);
         assert!(format!("{:#}", read_sweeps(&plan, &pinout, &folder).unwrap_err()).contains("ends at"));
-        let (folder, plan) = sweep_folder("column", 100, 6.6, false);
+        let (folder, plan) = sweep_folder("column", 0, 6.6, false);
         assert!(format!("{:#}", read_sweeps(&plan, &pinout, &folder).unwrap_err()).contains("i(vpad)"));
         std::fs::remove_file(folder.join(plan.file(Sweep::HighImpedance))).unwrap();
         assert!(format!("{:#}", read_sweeps(&plan, &pinout, &folder).unwrap_err()).contains("sweep_hiz.txt"));
@@ -1322,8 +1328,8 @@ mod tests {
         let case = Case::load(&Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases/gpiov2.toml")).unwrap();
         let configuration = case.configuration("weak_pullup").unwrap();
         let corner = case.corner("tt").unwrap();
-        let v = deck::SweepGrid::new(3.3).unwrap().points;
-        let sweeps = Sweeps { vcc: 3.3, hiz: v.iter().map(|v| 1e-6 * v).collect(), hiz_vddio: vec![0.0; 100], low: None, high: None, v };
+        let v = deck::SweepGrid::new(3.3, &case.simulation).unwrap().points;
+        let sweeps = Sweeps { vcc: 3.3, hiz: v.iter().map(|v| 1e-6 * v).collect(), hiz_vddio: vec![0.0; v.len()], low: None, high: None, v };
         let plan = deck::session(&case, configuration, corner, &Models::Header(PathBuf::from("/h.sp")), Path::new("/n.sp"), &ports_pinout(&case)).unwrap().plan;
 
         // Pull-up: 34 mV into 50 ohm sources 0.68 mA, and 34 nA of it is high-impedance current

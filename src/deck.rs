@@ -5,7 +5,7 @@ use std::path::{Path, PathBuf};
 
 use anyhow::{bail, Result};
 
-use crate::case::{Case, Class, Configuration, Corner};
+use crate::case::{Case, Class, Configuration, Corner, Simulation};
 
 const SESSION: &str = include_str!("../decks/session.sp");
 const SWEEP: &str = include_str!("../decks/sweep.sp");
@@ -20,7 +20,7 @@ const OPERATING_POINT: &str = include_str!("../decks/op.sp");
 const PINS: &str = include_str!("../decks/pins.sp");
 const INPUT_SWEEP: &str = include_str!("../decks/input_sweep.sp");
 
-/// Points of every I-V sweep.
+/// Points of the coarse grid of every I-V sweep.
 pub const SWEEP_POINTS: usize = 100;
 /// Series resistance of the pad source while the pad is swept, in ohms.
 pub const SWEEP_SERIES: f64 = 1e-5;
@@ -239,7 +239,8 @@ impl Sweep {
     }
 }
 
-/// Pad points of one corner's I-V sweeps, rising from -Vcc to 2Vcc in 99 equal steps.
+/// Pad points of one corner's I-V sweeps, rising from -Vcc to 2Vcc: 99 equal steps, with the finer
+/// steps of a knee window beyond each rail in place of the coarse points there.
 #[derive(Debug, Clone, PartialEq)]
 pub struct SweepGrid {
     pub points: Vec<f64>,
@@ -264,13 +265,30 @@ impl DcLine {
 }
 
 impl SweepGrid {
-    pub fn new(vcc: f64) -> Result<SweepGrid> {
+    pub fn new(vcc: f64, simulation: &Simulation) -> Result<SweepGrid> {
         if !(vcc.is_finite() && vcc > 0.0) {
             bail!("a sweep grid needs a positive Vcc, not {}", vcc);
         }
+        let (from, to, fine) = (simulation.knee_from, simulation.knee_to, simulation.knee_step);
+        if !(from > 0.0 && to > from && fine > 0.0 && fine <= to - from) {
+            bail!("a knee window from {} V to {} V in steps of {} V holds no step", from, to, fine);
+        }
+
+        // Coarse points, less those within a fine step of a window
         let step = 3.0 * vcc / (SWEEP_POINTS as f64 - 1.0);
-        let mut points: Vec<f64> = (0..SWEEP_POINTS).map(|index| -vcc + index as f64 * step).collect();
-        points[SWEEP_POINTS - 1] = 2.0 * vcc;
+        let windows = [(-to, -from), (vcc + from, vcc + to)];
+        let near = |point: f64| windows.iter().any(|&(low, high)| point > low - fine && point < high + fine);
+        let mut points: Vec<f64> = (0..SWEEP_POINTS)
+            .map(|index| if index + 1 == SWEEP_POINTS { 2.0 * vcc } else { -vcc + index as f64 * step })
+            .filter(|&point| point == -vcc || point == 2.0 * vcc || !near(point))
+            .collect();
+
+        // Fine points of each window, inside the sweep's ends
+        let count = ((to - from) / fine + STEP_TOLERANCE / fine).floor() as usize + 1;
+        for (low, _) in windows {
+            points.extend((0..count).map(|index| low + index as f64 * fine).filter(|&point| point > -vcc + fine && point < 2.0 * vcc - fine));
+        }
+        points.sort_by(f64::total_cmp);
         Ok(SweepGrid { points })
     }
 
@@ -282,13 +300,12 @@ impl SweepGrid {
         self.points[self.points.len() - 1]
     }
 
-    /// Midpoints of neighbouring points that lie below 0 V or above `vcc`: pad voltages that no table row comes from.
-    pub fn midpoints_outside(&self, vcc: f64) -> Result<SweepGrid> {
-        let points: Vec<f64> = self.points.windows(2).map(|pair| (pair[0] + pair[1]) / 2.0).filter(|&point| point < 0.0 || point > vcc).collect();
-        if points.is_empty() {
-            bail!("the sweep grid has no midpoint below 0 V or above {} V", vcc);
+    /// Midpoints of neighbouring points: pad voltages that no table row comes from.
+    pub fn midpoints(&self) -> Result<SweepGrid> {
+        if self.points.len() < 2 {
+            bail!("a sweep grid of {} points has no midpoint", self.points.len());
         }
-        Ok(SweepGrid { points })
+        Ok(SweepGrid { points: self.points.windows(2).map(|pair| (pair[0] + pair[1]) / 2.0).collect() })
     }
 
     /// The grid as `dc` lines of equal steps, in order.
@@ -325,14 +342,14 @@ pub struct SweepPlan {
 
 impl SweepPlan {
     /// Sweeps that the tables are made from.
-    pub fn tables(corner: &Corner, sweeps: &[Sweep]) -> Result<SweepPlan> {
-        Ok(SweepPlan { vcc: corner.vddio, grid: SweepGrid::new(corner.vddio)?, sweeps: sweeps.to_vec(), prefix: "sweep" })
+    pub fn tables(simulation: &Simulation, corner: &Corner, sweeps: &[Sweep]) -> Result<SweepPlan> {
+        Ok(SweepPlan { vcc: corner.vddio, grid: SweepGrid::new(corner.vddio, simulation)?, sweeps: sweeps.to_vec(), prefix: "sweep" })
     }
 
-    /// Sweeps at the midpoints of the tables' grid below 0 V and above Vcc, which the bench holds the written tables to.
-    pub fn knee_check(corner: &Corner, sweeps: &[Sweep]) -> Result<SweepPlan> {
-        let grid = SweepGrid::new(corner.vddio)?.midpoints_outside(corner.vddio)?;
-        Ok(SweepPlan { vcc: corner.vddio, grid, sweeps: sweeps.to_vec(), prefix: "knee" })
+    /// Sweeps at the midpoints of the tables' grid, which the bench holds the written tables to.
+    pub fn unseen(simulation: &Simulation, corner: &Corner, sweeps: &[Sweep]) -> Result<SweepPlan> {
+        let grid = SweepGrid::new(corner.vddio, simulation)?.midpoints()?;
+        Ok(SweepPlan { vcc: corner.vddio, grid, sweeps: sweeps.to_vec(), prefix: "unseen" })
     }
 
     pub fn file(&self, sweep: Sweep) -> String {
@@ -748,7 +765,7 @@ pub fn session(
 ) -> Result<Deck> {
     let vcc = corner.vddio;
     let vccd = corner.vccd;
-    let sweep = SweepPlan::tables(corner, &Sweep::of(configuration))?;
+    let sweep = SweepPlan::tables(&case.simulation, corner, &Sweep::of(configuration))?;
     let sweeps = sweep_steps(configuration, corner, pinout, &sweep)?;
 
     // Transient and AC analyses
@@ -871,7 +888,7 @@ pub fn driver_off_session(case: &Case, corner: &Corner, models: &Models, netlist
     let configuration = case.configuration(&case.driver_off)?;
     let vcc = corner.vddio;
     let vccd = corner.vccd;
-    let sweep = SweepPlan::tables(corner, &[Sweep::HighImpedance])?;
+    let sweep = SweepPlan::tables(&case.simulation, corner, &[Sweep::HighImpedance])?;
     let sweeps = sweep_steps(configuration, corner, pinout, &sweep)?;
     let data = pinout.source_of(Role::Data)?;
     let enable = pinout.source_of(Role::OutputEnable)?;
@@ -1055,20 +1072,35 @@ mod tests {
         let case = case();
         for corner in &case.corners {
             let vcc = corner.vddio;
-            let grid = SweepGrid::new(vcc).unwrap();
+            let simulation = &case.simulation;
+            let grid = SweepGrid::new(vcc, simulation).unwrap();
             eprintln!("sweep grid: {} (Vcc {} V), {} points in ngspice", corner.name, vcc, grid.points.len());
-            assert_eq!(grid.points.len(), SWEEP_POINTS);
             assert_eq!((grid.first(), grid.last()), (-vcc, 2.0 * vcc));
+            assert!(grid.points.windows(2).all(|pair| pair[1] - pair[0] > simulation.knee_step - 1e-9));
+            for (low, high) in [(-simulation.knee_to, -simulation.knee_from), (vcc + simulation.knee_from, vcc + simulation.knee_to)] {
+                let inside: Vec<f64> = grid.points.iter().copied().filter(|&point| point > low - 1e-9 && point < high + 1e-9).collect();
+                assert_eq!(inside.len(), 126, "{} window {}..{}", corner.name, low, high);
+                assert!(inside.windows(2).all(|pair| (pair[1] - pair[0] - simulation.knee_step).abs() < 1e-9));
+            }
+            let coarse = 3.0 * vcc / 99.0;
+            assert!(grid.points.windows(2).all(|pair| pair[1] - pair[0] < coarse + 1e-9), "no step is longer than the coarse one");
+            assert_eq!(grid.dc_lines().len(), 5, "coarse, window, coarse, window, coarse");
             let data = ngspice_sweep(&corner.name, &grid);
             crate::parse::check_sweep(&data, "v(pad)", &grid.points).unwrap();
 
-            let knee = grid.midpoints_outside(vcc).unwrap();
-            eprintln!("sweep grid: {} knee points at {}, each between two grid points, in ngspice", knee.points.len(), corner.name);
-            assert!(knee.points.iter().all(|&point| point < 0.0 || point > vcc));
-            let data = ngspice_sweep(&format!("{}-knee", corner.name), &knee);
-            crate::parse::check_sweep(&data, "v(pad)", &knee.points).unwrap();
+            eprintln!("sweep grid: every dc line at {} starts below 0 V or above Vcc, outside the input receiver's band", corner.name);
+            let unseen = grid.midpoints().unwrap();
+            for line in grid.dc_lines().iter().chain(&unseen.dc_lines()) {
+                assert!(line.start < 0.0 || line.start > vcc, "{} starts a dc line at {} V", corner.name, line.start);
+            }
+
+            eprintln!("sweep grid: {} unseen points at {}, each between two grid points, in ngspice", unseen.points.len(), corner.name);
+            assert_eq!(unseen.points.len(), grid.points.len() - 1);
+            assert!(unseen.points.iter().zip(grid.points.windows(2)).all(|(point, pair)| pair[0] < *point && *point < pair[1]));
+            let data = ngspice_sweep(&format!("{}-unseen", corner.name), &unseen);
+            crate::parse::check_sweep(&data, "v(pad)", &unseen.points).unwrap();
             let current = data.column("i(vpad)").unwrap();
-            assert!(knee.points.iter().zip(current).all(|(v, i)| (i + v / 1e3).abs() < 1e-9), "the appended rows carry their own currents");
+            assert!(unseen.points.iter().zip(current).all(|(v, i)| (i + v / 1e3).abs() < 1e-9), "the appended rows carry their own currents");
         }
 
         eprintln!("sweep grid: an uneven grid runs as three dc lines and reads back as one sweep");
@@ -1085,8 +1117,14 @@ mod tests {
         assert!(format!("{:#}", crate::parse::check_sweep(&data, "v(pad)", &[-1.0, -0.9, -0.8]).unwrap_err()).contains("4 rows"));
 
         eprintln!("sweep grid: no Vcc, and a grid with nothing outside the rails, are refused");
-        assert!(SweepGrid::new(0.0).is_err() && SweepGrid::new(f64::NAN).is_err());
-        assert!(SweepGrid { points: vec![0.1, 0.2, 0.3] }.midpoints_outside(1.0).is_err());
+        let simulation = &case.simulation;
+        assert!(SweepGrid::new(0.0, simulation).is_err() && SweepGrid::new(f64::NAN, simulation).is_err());
+
+        eprintln!("sweep grid: a window that reaches past -Vcc keeps its points inside the sweep's ends");
+        let small = SweepGrid::new(1.2, simulation).unwrap();
+        assert_eq!((small.first(), small.last()), (-1.2, 2.4));
+        assert!(small.points.windows(2).all(|pair| pair[1] - pair[0] > simulation.knee_step - 1e-9));
+        assert!(SweepGrid { points: vec![0.1] }.midpoints().is_err());
     }
 
     #[test]
@@ -1147,7 +1185,7 @@ mod tests {
         assert_eq!(deck.plan.charge.len(), CHARGE_STEPS + 1);
         assert!((deck.plan.branch.v_bias - case.simulation.branch_bias * corner.vddio).abs() < 1e-12);
         assert!(deck.text.starts_with(&format!("* efferent-drive characterisation: driver off, with the pins of {} at ff", case.driver_off)));
-        assert_eq!(deck.text.matches("\ndc vpad ").count(), 1);
+        assert_eq!(deck.text.matches("\ndc vpad ").count(), 5, "coarse, window, coarse, window, coarse");
         assert_eq!(deck.text.matches("\nac lin 1 ").count(), 1 + 2 + CHARGE_STEPS + 1);
         assert_eq!(deck.text.matches("\ntran ").count(), 1);
         let outputs = deck.plan.outputs();
@@ -1179,10 +1217,12 @@ mod tests {
         let pinout = Pinout::new(&case, &ports(&case)).unwrap();
         let corner = case.corner("ss").unwrap();
         let models = Models::Header(PathBuf::from("/nowhere/header.sp"));
-        let plan = SweepPlan::tables(corner, &[Sweep::HighImpedance]).unwrap();
+        let plan = SweepPlan::tables(&case.simulation, corner, &[Sweep::HighImpedance]).unwrap();
         let text = sweep_session(&case, case.configuration("strong_fast").unwrap(), corner, &models, Path::new("/nowhere/pad.sp"), &pinout, std::slice::from_ref(&plan)).unwrap();
         assert_eq!(plan.outputs(), vec!["sweep_hiz.txt".to_string()]);
-        assert_eq!(text.matches("\ndc vpad ").count(), 1);
+        assert_eq!(text.matches("\ndc vpad ").count(), 5);
+        assert_eq!(text.matches("\nset appendwrite\nunset wr_vecnames\n").count(), 1);
+        assert!(text.find("\nset wr_vecnames\nunset appendwrite\n").unwrap() > text.rfind("\nwrdata sweep_hiz.txt").unwrap());
         assert!(!text.contains("\ntran ") && !text.contains("\nac "));
         let off = text.find("unset ngbehavior").unwrap();
         let sweep = text.find("\ndc vpad ").unwrap();
@@ -1195,7 +1235,7 @@ mod tests {
         let off = driver_off_session(&case, corner, &models, Path::new("/nowhere/pad.sp"), &pinout).unwrap();
         for (text, sweeps, analyses) in [(&deck.text, 3, vec!["\ntran ", "\nac ", "\nop\n"]), (&off.text, 1, vec!["\ntran ", "\nac ", "\nop\n"])] {
             let restore = text.rfind("source .spiceinit").unwrap();
-            assert_eq!(text.matches("\ndc vpad ").count(), sweeps);
+            assert_eq!(text.matches("\ndc vpad ").count(), 5 * sweeps);
             assert!(text.rfind("\ndc vpad ").unwrap() < restore);
             for analysis in analyses {
                 let first = text.find(analysis).unwrap_or_else(|| panic!("the session has no {:?}", analysis));
@@ -1204,8 +1244,8 @@ mod tests {
         }
 
         eprintln!("deck: input-only has no output-low sweep");
-        let low = SweepPlan::knee_check(corner, &[Sweep::Low]).unwrap();
-        assert_eq!(low.outputs(), vec!["knee_low.txt".to_string()]);
+        let low = SweepPlan::unseen(&case.simulation, corner, &[Sweep::Low]).unwrap();
+        assert_eq!(low.outputs(), vec!["unseen_low.txt".to_string()]);
         assert!(sweep_session(&case, case.configuration("input_only").unwrap(), corner, &models, Path::new("/n.sp"), &pinout, &[low]).is_err());
     }
 

@@ -244,9 +244,9 @@ pub fn clamp_split_error_pct(
     Ok(worst)
 }
 
-/// Current below which the knee check takes the transistor's current as this much, so that its 5%
-/// bound is never tighter than the 0.1 mA current floor.
-pub const KNEE_FLOOR: f64 = 2e-3;
+/// Current below which the check at unseen points takes the transistor's current as this much, so
+/// that its 5% bound is never tighter than the 0.1 mA current floor.
+pub const UNSEEN_FLOOR: f64 = 2e-3;
 
 /// The written tables of one column that an IBIS simulator adds for one state of the driver.
 pub struct StateTables<'a> {
@@ -993,12 +993,12 @@ mod tests {
 
         eprintln!("state check: output low at -0.5 V adds -25 mA of GND clamp and -5 mA of pulldown against -31.5 mA");
         let low = StateTables { gnd: (&gnd.0, &gnd.1), power: (&power.0, &power.1), driver: Some(Driver::Pulldown(&pulldown.0, &pulldown.1)) };
-        let (error, at) = state_error_pct(&low, 1.0, &[-0.5], &[-0.0315], KNEE_FLOOR).unwrap();
+        let (error, at) = state_error_pct(&low, 1.0, &[-0.5], &[-0.0315], UNSEEN_FLOOR).unwrap();
         assert!((error - 100.0 * 0.0015 / 0.0315).abs() < 1e-9 && at == -0.5, "{error}");
 
         eprintln!("state check: output high at 2 V reads the POWER clamp and the pullup at Vcc - V = -1 V");
         let high = StateTables { gnd: (&gnd.0, &gnd.1), power: (&power.0, &power.1), driver: Some(Driver::Pullup(&pullup.0, &pullup.1)) };
-        let (error, _) = state_error_pct(&high, 1.0, &[2.0], &[0.1], KNEE_FLOOR).unwrap();
+        let (error, _) = state_error_pct(&high, 1.0, &[2.0], &[0.1], UNSEEN_FLOOR).unwrap();
         assert!((error - 30.0).abs() < 1e-9, "{error}");
 
         eprintln!("state check: driver off adds the two clamps alone");
@@ -1015,18 +1015,18 @@ mod tests {
         eprintln!("state check: 0.1 mA off at 1.8 mA is taken against the 2 mA floor, at 2.1 mA against itself");
         let below = flat(-1.9e-3);
         let tables = StateTables { gnd: (&x, &below), power: (&x, &zero), driver: None };
-        let (error, _) = state_error_pct(&tables, 1.0, &[-0.5], &[-1.8e-3], KNEE_FLOOR).unwrap();
+        let (error, _) = state_error_pct(&tables, 1.0, &[-0.5], &[-1.8e-3], UNSEEN_FLOOR).unwrap();
         assert!((error - 5.0).abs() < 1e-9, "{error}");
         let above = flat(-2.2e-3);
         let tables = StateTables { gnd: (&x, &above), power: (&x, &zero), driver: None };
-        let (error, _) = state_error_pct(&tables, 1.0, &[-0.5], &[-2.1e-3], KNEE_FLOOR).unwrap();
+        let (error, _) = state_error_pct(&tables, 1.0, &[-0.5], &[-2.1e-3], UNSEEN_FLOOR).unwrap();
         assert!((error - 100.0 / 21.0).abs() < 1e-9, "{error}");
 
         eprintln!("state check: the larger error wins in either order, with its own pad voltage");
         let level = flat(-0.05);
         let tables = StateTables { gnd: (&x, &level), power: (&x, &zero), driver: None };
-        let (first, at_first) = state_error_pct(&tables, 1.0, &[-0.5, 2.0], &[-0.04, -0.06], KNEE_FLOOR).unwrap();
-        let (second, at_second) = state_error_pct(&tables, 1.0, &[-0.5, 2.0], &[-0.06, -0.04], KNEE_FLOOR).unwrap();
+        let (first, at_first) = state_error_pct(&tables, 1.0, &[-0.5, 2.0], &[-0.04, -0.06], UNSEEN_FLOOR).unwrap();
+        let (second, at_second) = state_error_pct(&tables, 1.0, &[-0.5, 2.0], &[-0.06, -0.04], UNSEEN_FLOOR).unwrap();
         assert!((first - 25.0).abs() < 1e-9 && (second - 25.0).abs() < 1e-9, "{first} {second}");
         assert_eq!((at_first, at_second), (-0.5, 2.0));
     }
@@ -1037,11 +1037,11 @@ mod tests {
         let y = vec![-1e-3, 0.0];
         let tables = StateTables { gnd: (&x, &y), power: (&x, &y), driver: None };
         for (label, v, current, vcc, floor) in [
-            ("no point", vec![], vec![], 1.0, KNEE_FLOOR),
-            ("one current short", vec![-0.5, 2.0], vec![-1e-3], 1.0, KNEE_FLOOR),
-            ("a current that is not a number", vec![-0.5, 2.0], vec![f64::NAN, 1e-3], 1.0, KNEE_FLOOR),
-            ("points out of order", vec![2.0, -0.5], vec![1e-3, -1e-3], 1.0, KNEE_FLOOR),
-            ("no Vcc", vec![-0.5, 2.0], vec![-1e-3, 1e-3], f64::NAN, KNEE_FLOOR),
+            ("no point", vec![], vec![], 1.0, UNSEEN_FLOOR),
+            ("one current short", vec![-0.5, 2.0], vec![-1e-3], 1.0, UNSEEN_FLOOR),
+            ("a current that is not a number", vec![-0.5, 2.0], vec![f64::NAN, 1e-3], 1.0, UNSEEN_FLOOR),
+            ("points out of order", vec![2.0, -0.5], vec![1e-3, -1e-3], 1.0, UNSEEN_FLOOR),
+            ("no Vcc", vec![-0.5, 2.0], vec![-1e-3, 1e-3], f64::NAN, UNSEEN_FLOOR),
             ("no floor", vec![-0.5, 2.0], vec![-1e-3, 1e-3], 1.0, 0.0),
         ] {
             eprintln!("state check: {label} fails");
@@ -1051,7 +1051,7 @@ mod tests {
         eprintln!("state check: a driver table that does not rise fails");
         let bent = vec![0.0, -1.0];
         let tables = StateTables { gnd: (&x, &y), power: (&x, &y), driver: Some(Driver::Pullup(&bent, &y)) };
-        assert!(format!("{:#}", state_error_pct(&tables, 1.0, &[-0.5], &[-1e-3], KNEE_FLOOR).unwrap_err()).contains("pullup table"));
+        assert!(format!("{:#}", state_error_pct(&tables, 1.0, &[-0.5], &[-1e-3], UNSEEN_FLOOR).unwrap_err()).contains("pullup table"));
     }
 
     #[test]

@@ -83,13 +83,18 @@ fn session(corner: &str) -> &'static Session {
 
 #[test]
 fn sweeps_run_from_minus_vcc_to_two_vcc() {
-    eprintln!("real: every sweep runs from -Vcc to 2Vcc in 100 points");
+    eprintln!("real: every sweep runs from -Vcc to 2Vcc on its corner's grid, with 10 mV steps in both knee windows");
+    let case = &real().case;
     for session in &real().sessions {
         let vcc = session.run.corner.vddio;
         let v = &session.run.sweeps.v;
-        assert_eq!(v.len(), 100, "{}", session.corner);
+        let grid = deck::SweepGrid::new(vcc, &case.simulation).unwrap();
+        assert_eq!(v.len(), grid.points.len(), "{}", session.corner);
+        assert!(v.iter().zip(&grid.points).all(|(row, point)| (row - point).abs() < 1e-3), "{}", session.corner);
         assert!((v[0] + vcc).abs() < 1e-3, "{}: first point {}", session.corner, v[0]);
-        assert!((v[99] - 2.0 * vcc).abs() < 1e-3, "{}: last point {}", session.corner, v[99]);
+        assert!((v[v.len() - 1] - 2.0 * vcc).abs() < 1e-3, "{}: last point {}", session.corner, v[v.len() - 1]);
+        let fine = v.windows(2).filter(|pair| (pair[1] - pair[0] - case.simulation.knee_step).abs() < 1e-6).count();
+        assert!(fine >= 2 * 120, "{}: {} steps of 10 mV", session.corner, fine);
     }
 }
 
@@ -1027,4 +1032,51 @@ fn pad_net_of_the_kit_layout() {
         eprintln!("  geometry miss: {}", miss);
     }
     listed_miss("pad net geometry", !misses.is_empty());
+}
+
+#[test]
+fn unseen_point_agrees_with_an_operating_point() {
+    eprintln!("real: the pad current at an unseen knee point, from the bench's appended dc lines and from an operating point in HSPICE mode, and the tables' error there by hand");
+    let real = real();
+    let case = &real.case;
+    let corner = case.corner("tt").unwrap();
+    let configuration = case.configuration(&case.driver_off).unwrap();
+    let models = Models::Kit { library: case.models_path().unwrap() };
+    let plan = deck::SweepPlan::unseen(&case.simulation, corner, &[deck::Sweep::HighImpedance]).unwrap();
+    let point = *plan.grid.points.iter().min_by(|a, b| (*a + 0.605).abs().total_cmp(&(*b + 0.605).abs())).unwrap();
+    assert!((point + 0.605).abs() < 1e-6, "the window at tt holds -0.605 V as a midpoint, not {point}");
+
+    // Run the bench's sweep and the operating point
+    let sweep = deck::sweep_session(case, configuration, corner, &models, &real.netlist.path, &real.pinout, std::slice::from_ref(&plan)).unwrap();
+    let op = deck::operating_point(case, configuration, corner, &models, &real.netlist.path, &real.pinout, point, 0.0, corner.vccd, "op.txt").unwrap();
+    let jobs = vec![
+        Job { name: "unseen/sweep".into(), folder: root().join("target/real/unseen/sweep"), deck: sweep, outputs: plan.outputs() },
+        Job { name: "unseen/op".into(), folder: root().join("target/real/unseen/op"), deck: op, outputs: vec!["op.txt".into()] },
+    ];
+    let mut outcomes = ngspice::run_all(&jobs, 2, &real.options.cache).unwrap().into_iter();
+    let swept = outcomes.next().unwrap().unwrap();
+    let held = outcomes.next().unwrap().unwrap();
+    let sweeps = characterise::read_pad_sweeps(&plan, &real.pinout, &swept.folder).unwrap();
+    let (_, v, current) = &sweeps[0];
+    let row = v.iter().position(|value| (value - point).abs() < 1e-3).unwrap();
+    let data = parse::read_wrdata(&held.folder.join("op.txt")).unwrap();
+    let by_op = into_buffer(data.column("i(vpad)").unwrap()[0]);
+    eprintln!("  at {:.3} V: {:.4} mA by the dc lines, {:.4} mA by the operating point", point, 1e3 * current[row], 1e3 * by_op);
+    assert!((current[row] - by_op).abs() < 1e-3 * by_op.abs(), "{} against {}", current[row], by_op);
+
+    // Read the written typ columns at that point by hand, between the two rows around it
+    let file = efferent_drive::reader::read(&model(&case.driver_off).path).unwrap();
+    let by_hand = |table: &efferent_drive::ibis::IvTable, at: f64| {
+        let upper = table.v.iter().position(|&row| row > at).unwrap();
+        let (x0, x1, y0, y1) = (table.v[upper - 1], table.v[upper], table.typ[upper - 1], table.typ[upper]);
+        y0 + (y1 - y0) * (at - x0) / (x1 - x0)
+    };
+    let gnd = file.model.gnd_clamp.as_ref().unwrap();
+    let power = file.model.power_clamp.as_ref().unwrap();
+    let tables = by_hand(gnd, point) + by_hand(power, corner.vddio - point);
+    let hand = 100.0 * (tables - by_op).abs() / by_op.abs().max(table::UNSEEN_FLOOR);
+    let state = table::StateTables { gnd: (&gnd.v, &gnd.typ), power: (&power.v, &power.typ), driver: None };
+    let (figure, _) = table::state_error_pct(&state, corner.vddio, &[point], &[current[row]], table::UNSEEN_FLOOR).unwrap();
+    eprintln!("  tables {:.4} mA: {:.3}% by hand from the operating point, {:.3}% by the bench's figure", 1e3 * tables, hand, figure);
+    assert!((hand - figure).abs() < 0.05 + 0.01 * hand, "{hand} against {figure}");
 }

@@ -112,6 +112,11 @@ ccomp_frequency = 1e7
 # the pad above the input receiver's band, where the receiver draws no crowbar current.
 branch_frequency = 2.5e9
 branch_bias = 0.8
+# The clamps' current grows tenfold in about 70 mV between 0.33 V and 1.31 V beyond each rail
+# (ff to ss), so the I-V sweeps take 10 mV steps there
+knee_from = 0.25
+knee_to = 1.5
+knee_step = 0.01
 
 # Proof: each edge of each load is one transient of its own, in a window of
 # largest steps. The fine-step reference reruns one load of each class at tt.
