@@ -126,6 +126,13 @@ Each corner has one driver-off session (high-impedance sweep, C_comp, the pad br
      - 38
      - 61
 
+Knee windows
+------------
+
+Since commit 394e148 each I-V sweep takes 10 mV steps from 0.25 V to 1.5 V beyond each rail and holds 324 points at ss, 326 at tt and 330 at ff, against 100 before. In the main job of the CI sample on the working tree that became that commit (``efferent-drive --build /tmp/b22 run --sample -j 6``, 21 December 2026, six sessions at a time on the 8 cores while three other ngspice runs shared them) a sweep took 7 to 17 s at tt and ss and 32 to 52 s at ff, against 2 to 4 s and 8 to 11 s in the main job of commit dc261a6 earlier that day (seven sessions at a time, nothing else running). The whole run took 4 min 36 s and 20.3 core-minutes of user time, against 2 min 29 s and 12.4 core-minutes. strong_fast's session at ff took about 180 s, within the budget of 4 core-minutes for a push-pull session.
+
+The characterisation bench sweeps every state of every model at the grid's midpoints from signoff's header and netlist: one session per corner for the driver-off sweeps and one per driven configuration, 12 runs over the three corners. Run with signoff's settings on the same working tree, the three corners at once on the 8 cores, they took 25 to 47 s at tt, 49 to 78 s at ss and 94 to 146 s at ff, load included, and the three benches 2 min 27 s and 12.0 core-minutes in all.
+
 Lighter fixture
 ---------------
 

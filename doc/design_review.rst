@@ -538,10 +538,10 @@ Each row is a failing case found in the plan or in the work, with what was done 
      - The second method reads the table back from the written file (0.2162% against 0.2162%), and the round trip now also compares at every row of the table, reading the run between its points, as the proof already compared on both grids.
      - ``closure_figure_agrees_with_a_second_method``; ``round_trip::tests::worst_lies_at_a_point_of_either_curve``.
    * - WR-73
-     - Each corner's I-V sweep took 99 equal steps, so a clamp knee held one or two points and every written column was interpolated across it. At the midpoints the tables erred by 58.8%, 21.7% and 62.4% of the current (tt, ss, ff).
+     - 99-step I-V sweeps held one or two points per clamp knee. Tables erred 58.8%, 21.7%, 62.4% between points (tt, ss, ff; bench of commit d712745).
      - serious
-     - The sweeps take 10 mV steps from 0.25 V to 1.5 V beyond each rail, and the bench holds every table to fresh transistor points between the sweep points.
-     - Spec row ``iv_unseen``; ``unseen_point_agrees_with_an_operating_point``; ``scripts/probes/clamp_knee/knee.py``.
+     - 10 mV steps 0.25 V to 1.5 V beyond each rail.
+     - Spec row ``iv_unseen``.
    * - WR-74
      - The row that holds the tables between sweep points runs at one corner, so a knee window that suits tt but not ss or ff would pass (a window ending at 1.0 V: 1.01% at tt, 15.3% at ss).
      - minor
@@ -550,7 +550,7 @@ Each row is a failing case found in the plan or in the work, with what was done 
    * - WR-75
      - The row judges the models in ``build/ibis/left_out`` too, so a configuration whose tables miss cannot be left out and listed; it fails CI instead.
      - minor
-     - None. A left-out model is still a written file, and its clamp tables are those of every model. Every model holds the row (2.03% at worst).
+     - None. A left-out model is still a written file, and its clamp tables are those of every model. Every model holds the row (2.03% at worst, signoff run on a clean clone of commit 394e148).
      - Spec row ``iv_unseen``; ``scripts/probes/clamp_knee/review/left_out_gate.py``.
    * - WR-76
      - A sweep run as several ``dc`` lines appended to one file with ``appendwrite`` gets a header before every block, leaves ``appendwrite`` set for later ``wrdata`` lines, and grows a file left by an earlier run.
@@ -570,5 +570,5 @@ Each row is a failing case found in the plan or in the work, with what was done 
    * - WR-79
      - With about 325 sweep points and 100 rows, the clamp split at the sweep's own points depends on the merge; a rebuilt merge gave 2.66% at ff against 1% with a 0.1 mA floor.
      - minor
-     - None needed. The project's merge picks rows on the same 0.1 mA floor, and the clamp split held at 0.107%, 0.351% and 0.248% (tt, ss, ff).
+     - None needed. The project's merge picks rows on the same 0.1 mA floor, and the clamp split held at 0.107%, 0.351% and 0.248% (tt, ss, ff; signoff run on a clean clone of commit 394e148).
      - Spec row ``clamp_split``; ``scripts/probes/clamp_knee/review/split_own_points.py``.

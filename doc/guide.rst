@@ -413,7 +413,7 @@ The input edge is the data pin at half swing, or for input-only the board source
 
 The current bound of a class is 5% of the largest VDDIO current of that class in the transistor proof runs at tt, with a floor of 0.1 mA, below which a board power analysis does not resolve the current. The bench prints that largest current as ``<class>_largest_vddio_ma`` on every run. The bounds in the signoff configuration were measured from the transistor runs alone, with the pad net in every run, in the signoff run on the working tree of commit bc56a08 before its commit, and the CI run of that commit gave the same largest currents (21 December 2026): push-pull 22.25 mA, so 1.1125 mA; weak pull-up 4.368 mA, so 0.2183 mA; open-drain 3.143 mA, so 0.1571 mA; input-only 3.843 mA, so 0.1921 mA (each rounded down). Before the pad net was in the chain, the run of 20 December 2026 gave 22.41, 4.579, 3.120 and 3.028 mA, and the bounds were 1.120, 0.2289, 0.1559 and 0.1514 mA. The metal's 194 fF to the VDDIO rail carries most of input-only's rise, on the overshooting source's fast edges (design review, WR-70).
 
-In the CI run of commit bc56a08 (21 December 2026, on this machine), with the pad net in every run, strong_fast's playback held the pad voltage within 5% of VDDIO on both loads at tt (4.43% at worst) and ss (3.99%), and on the open line at ff, and every crossing within 5% (4.13% at worst). Into 100 ohm to VDDIO/2 at ff it missed by 5.59% on the falling edge, in the dead time and the turn-off that the blend does not model (design review, WR-33 and WR-34). The classic pair, as the strict variant prints it, missed by 6.47%, 6.07% and 9.68% at tt, ss and ff. No configuration holds the current bounds yet: strong_fast's VDDIO and VSSIO errors reached 2.4 mA at tt and 3.8 mA at ff against 1.1125 mA, at the driver's turn-off and in the input receiver's crowbar (design review, WR-39 and WR-40). open_drain_low held its pad voltage and crossings at every corner in that run (4.87% and 1.85% at worst), but with the transistor side at a 20 ps largest step it misses its crossing at ss on line_pullup_150's falling edge, whose midpoint lies on the plateau of the line's first reflection, where the 1 ns step moves the transistor's crossing; input_only's crossing at ff on overshoot_50's rising edge misses in the same way. In the signoff run of commit 3061666, before the pad net, strong_fast had missed by 6.03% at ff and open_drain_low by 6.23% at ff and 7.33% of crossing at ss.
+In the signoff run on a clean clone of commit 394e148 (21 December 2026, on this machine), with the pad net in every run, strong_fast's playback held the pad voltage within 5% of VDDIO on both loads at tt (4.43% at worst) and ss (3.99%), and on the open line at ff, and every crossing within 5% (4.12% at worst). Into 100 ohm to VDDIO/2 at ff it missed by 5.58% on the falling edge, in the dead time and the turn-off that the blend does not model (design review, WR-33 and WR-34). The classic pair, as the strict variant prints it, missed by 6.48%, 6.06% and 9.67% at tt, ss and ff. No configuration holds the current bounds yet: strong_fast's VDDIO and VSSIO errors reached 2.4 mA at tt and 3.9 mA at ff against 1.1125 mA, at the driver's turn-off and in the input receiver's crowbar (design review, WR-39 and WR-40). open_drain_low held its pad voltage and crossings at every corner in that run (4.86% and 1.83% at worst), but with the transistor side at a 20 ps largest step it misses its crossing at ss on line_pullup_150's falling edge, whose midpoint lies on the plateau of the line's first reflection, where the 1 ns step moves the transistor's crossing; input_only's crossing at ff on overshoot_50's rising edge misses in the same way. In the signoff run of commit 3061666, before the pad net, strong_fast had missed by 6.03% at ff and open_drain_low by 6.23% at ff and 7.33% of crossing at ss.
 
 A configuration whose proof misses at any corner is left out of the written models by a row ``efferent-drive:configuration:<name>`` in ``signoff/pending``, with its measured errors. The main job then writes its model to ``build/ibis/left_out/`` and its playback to ``build/playback/left_out/``, the bench still measures it and prints its worst figures as a comment line, and the class figures come from the written configurations alone. The left-out configurations of a class get figures of their own, ``left_out_<class>_pad_pct`` and so on, which only stretch rows read. The bench fails when a run fails, when a transistor pad does not settle, or when a configuration lacks a figure on any load and edge.
 
