@@ -61,6 +61,15 @@ pub fn worst(values: &[f64]) -> Result<f64> {
     values.iter().copied().reduce(f64::max).context("there is no figure")
 }
 
+/// One column of a written table: 0 for typ, 1 for min, 2 for max.
+fn column_of(table: &ibis::IvTable, column: usize) -> Vec<f64> {
+    match column {
+        0 => table.typ.clone(),
+        1 => table.min.clone(),
+        _ => table.max.clone(),
+    }
+}
+
 /// Signoff's corner, header, netlist and run folder, checked against the case.
 pub struct SignoffCorner {
     pub corner: Corner,
@@ -176,14 +185,9 @@ pub fn run(case_path: &Path, options: &Options) -> Result<()> {
         let these: Vec<f64> = figures.endpoint_pct.iter().map(|(_, values)| values[column]).collect();
         let gnd = file.model.gnd_clamp.as_ref().context("no [GND Clamp]")?;
         let power = file.model.power_clamp.as_ref().context("no [POWER Clamp]")?;
-        let pick = |table: &ibis::IvTable| match column {
-            0 => table.typ.clone(),
-            1 => table.min.clone(),
-            _ => table.max.clone(),
-        };
         let this_split = table::clamp_split_error_pct(
-            (&gnd.v, &pick(gnd)),
-            (&power.v, &pick(power)),
+            (&gnd.v, &column_of(gnd, column)),
+            (&power.v, &column_of(power, column)),
             corner.vddio,
             &fresh_sweeps.v,
             &fresh_sweeps.hiz,
@@ -198,19 +202,15 @@ pub fn run(case_path: &Path, options: &Options) -> Result<()> {
         endpoints.extend(these);
         splits.push(this_split);
     }
+
     // Unseen points: every state of every model, its tables added as an IBIS simulator adds them
     let mut unseen_errors = Vec::new();
     for name in &chosen {
         let file = crate::reader::read(&manifest.model(&options.build.join("ibis"), name))?;
         let model = &file.model;
-        let pick = |table: &ibis::IvTable| match column {
-            0 => table.typ.clone(),
-            1 => table.min.clone(),
-            _ => table.max.clone(),
-        };
         let gnd = model.gnd_clamp.as_ref().context("no [GND Clamp]")?;
         let power = model.power_clamp.as_ref().context("no [POWER Clamp]")?;
-        let (gnd_column, power_column) = (pick(gnd), pick(power));
+        let (gnd_column, power_column) = (column_of(gnd, column), column_of(power, column));
         let mut states: Vec<(Sweep, &[f64], &[f64])> = vec![(Sweep::HighImpedance, &off_v, &off_current)];
         if let Some((_, sweeps)) = driven_sweeps.iter().find(|(driven, _)| driven == name) {
             states.extend(sweeps.iter().map(|(sweep, v, current)| (*sweep, &v[..], &current[..])));
@@ -218,15 +218,14 @@ pub fn run(case_path: &Path, options: &Options) -> Result<()> {
         for (sweep, v, current) in states {
             let driver_table = match sweep {
                 Sweep::HighImpedance => None,
-                Sweep::Low => Some((model.pulldown.as_ref().with_context(|| format!("{} has no [Pulldown]", name))?, true)),
-                Sweep::High => Some((model.pullup.as_ref().with_context(|| format!("{} has no [Pullup]", name))?, false)),
+                Sweep::Low => Some(model.pulldown.as_ref().with_context(|| format!("{} has no [Pulldown]", name))?),
+                Sweep::High => Some(model.pullup.as_ref().with_context(|| format!("{} has no [Pullup]", name))?),
             };
-            let driver_column = driver_table.map(|(table, _)| pick(table));
-            let driver = match (driver_table, &driver_column) {
-                (Some((table, true)), Some(values)) => Some(table::Driver::Pulldown(&table.v, values)),
-                (Some((table, false)), Some(values)) => Some(table::Driver::Pullup(&table.v, values)),
-                _ => None,
-            };
+            let driver_column = driver_table.map(|table| column_of(table, column));
+            let driver = driver_table.zip(driver_column.as_deref()).map(|(table, values)| match sweep {
+                Sweep::Low => table::Driver::Pulldown(&table.v, values),
+                _ => table::Driver::Pullup(&table.v, values),
+            });
             let tables = table::StateTables { gnd: (&gnd.v, &gnd_column), power: (&power.v, &power_column), driver };
             let (error, at) = table::state_error_pct(&tables, corner.vddio, v, current, table::UNSEEN_FLOOR)
                 .with_context(|| format!("unseen points of {} {} at {}", name, sweep.label(), corner.name))?;
