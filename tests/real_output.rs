@@ -343,10 +343,17 @@ fn step_capacitance(pinout: &Pinout, name: &str) -> f64 {
     charge / step
 }
 
+/// dQ/dV of the pad step with the pad net, run once for the tests that read it. Two tests that run
+/// the same deck at once would write the same run folder, so the second waits for the first.
+fn step_with_pad_net() -> f64 {
+    static STEP: OnceLock<f64> = OnceLock::new();
+    *STEP.get_or_init(|| step_capacitance(&real().pinout, "step"))
+}
+
 #[test]
 fn c_comp_matches_a_charge_measurement() {
     eprintln!("real: C_comp from the AC run against dQ/dV of a 10 mV pad step at tt");
-    let measured = step_capacitance(&real().pinout, "step");
+    let measured = step_with_pad_net();
     let written = session("tt").run.capacitance.total;
     eprintln!("  dQ/dV {:.4e} F, C_comp {:.4e} F", measured, written);
     assert!((measured - written).abs() < 0.1 * written);
@@ -357,7 +364,7 @@ fn c_comp_holds_the_pad_net() {
     eprintln!("real: dQ/dV at tt with the pad net and on the bare cell; the difference against Magic's lumped PAD capacitance, and C_comp against the bare cell plus that capacitance");
     let real = real();
     let bare = Pinout { pad_net: None, ..real.pinout.clone() };
-    let with = step_capacitance(&real.pinout, "step");
+    let with = step_with_pad_net();
     let without = step_capacitance(&bare, "step_bare");
     let lumped = real.pad_net.extraction.lumped_total();
     let written = session("tt").run.capacitance.total;
