@@ -50,8 +50,8 @@ Each row is a failing case found in the plan or in the work, with what was done 
    * - DR-8
      - ``dc vpad -3.63 7.26 0.05`` ends at 7.22 V, and an aborted sweep writes a short, well-formed file.
      - minor
-     - The ``dc`` line steps 3Vcc/99 and stops half a step past 2Vcc. Every sweep must hold exactly 100 rows with both ends within 1 mV of -Vcc and 2Vcc, a transient must end at its stop time, and the log is read for aborts and errors.
-     - ``parse::tests``; ``deck::tests::sweep_axis_holds_one_hundred_points_at_every_corner`` (ngspice at each corner's Vcc, and a stop a whole step past 2Vcc giving 101 points); ``sweeps_run_from_minus_vcc_to_two_vcc`` at every corner; ``garbled_cached_result_stops_the_configuration``. Lowered-VDDIO sweeps are not built yet (ISSO).
+     - Each ``dc`` line of a sweep stops half a step past its last point. Every sweep must hold exactly one row per point of its grid, each within 1 mV, from -Vcc to 2Vcc, a transient must end at its stop time, and the log is read for aborts and errors.
+     - ``parse::tests``; ``deck::tests::sweep_grid_runs_in_ngspice_at_every_corner`` (ngspice on each corner's grid, and a sweep with one row past its plan refused); ``sweeps_run_from_minus_vcc_to_two_vcc`` at every corner; ``garbled_cached_result_stops_the_configuration``. Lowered-VDDIO sweeps are not built yet (ISSO).
    * - DR-9
      - ngspice's ``pwl()`` extrapolates linearly past its last point, so Ku(t) and Kd(t) drift.
      - serious
@@ -171,7 +171,7 @@ Each row is a failing case found in the plan or in the work, with what was done 
      - The rule "stop half a step past 2Vcc" gave a 101-row staircase, because ``linearize`` rounds its length.
      - minor
      - Closed with the staircase. The half step serves the ``dc`` line as the plan meant it.
-     - ``deck::tests::sweep_axis_holds_one_hundred_points_at_every_corner``.
+     - ``deck::tests::sweep_grid_runs_in_ngspice_at_every_corner``.
    * - WR-5
      - Three staircases of 200 ns levels cost about 4 core-minutes, so a push-pull session broke its budget.
      - minor
