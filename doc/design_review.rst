@@ -572,3 +572,8 @@ Each row is a failing case found in the plan or in the work, with what was done 
      - minor
      - None needed. The project's merge picks rows on the same 0.1 mA floor, and the clamp split held at 0.107%, 0.351% and 0.248% (tt, ss, ff; signoff run on a clean clone of commit 394e148).
      - Spec row ``clamp_split``; ``scripts/probes/clamp_knee/review/split_own_points.py``.
+   * - WR-80
+     - strong_slow's playback at max on line_open, at gear and a 10 ps largest step, stalls once the pad rests at VDDIO and never ends.
+     - minor
+     - None; strong_slow is left out and listed.
+     - None in CI; its pending row.

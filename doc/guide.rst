@@ -311,7 +311,7 @@ To use it, include the file and place the buffer and the package in series::
     xbuf die vddio 0 in strong_fast_buffer column=0 t_rise=1n t_fall=51n
     xpkg die pin 0 strong_fast_package column=0
 
-Run it with a largest time step of 10 ps and gear integration. The behavioural tables set no time breakpoints of their own, and with trapezoidal integration the displacement current rings from step to step (compared at the table rows in the main job of 20 December 2026, the round trip's VDDIO error of open_drain_low at typ fell from 0.72 mA to 0.23 mA with gear). strong_slow's playback stops at these settings with "timestep too small" at typ on line_open.
+Run it with a largest time step of 10 ps and gear integration. The behavioural tables set no time breakpoints of their own, and with trapezoidal integration the displacement current rings from step to step (compared at the table rows in the main job of 20 December 2026, the round trip's VDDIO error of open_drain_low at typ fell from 0.72 mA to 0.23 mA with gear). strong_slow's playback does not finish at these settings at max on line_open: the run stalls, with no message, once the pad rests at VDDIO.
 
 The main job plays every model back on the fixture of every written table at every column (the closure) and compares the pad voltage with the written waveform and the VDDIO current with the written [Composite Current], at every time point of the run, with the tables read by linear interpolation. A fixture with one written edge runs both edges and is compared on the written one. The characterisation bench runs the same closure at signoff's corner and prints its worst pad figure as ``closure_pct``, which the spec row ``closure`` bounds at 1%. With a 200 ohm lighter fixture the closure reached 1.00% (rising, 200 ohm to ground) and 1.16% (falling, 200 ohm to Vcc) at max, because the pad moves faster between the table's rows on the lighter fixture, so the lighter fixture is 120 ohm, whose worst closure was 0.87% (max, 120 ohm to Vcc, main job of 20 December 2026).
 
