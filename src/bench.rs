@@ -7,7 +7,6 @@ use anyhow::{bail, Context, Result};
 use crate::case::{Case, Class, Column, Corner, PackageFile};
 use crate::characterise;
 use crate::deck::{self, Models, Pinout, Sweep};
-use crate::ibis;
 use crate::job::{self, Options};
 use crate::ngspice::{self, Job};
 use crate::proof;
@@ -59,15 +58,6 @@ pub fn worst(values: &[f64]) -> Result<f64> {
         bail!("a figure is {}", bad);
     }
     values.iter().copied().reduce(f64::max).context("there is no figure")
-}
-
-/// One column of a written table: 0 for typ, 1 for min, 2 for max.
-fn column_of(table: &ibis::IvTable, column: usize) -> Vec<f64> {
-    match column {
-        0 => table.typ.clone(),
-        1 => table.min.clone(),
-        _ => table.max.clone(),
-    }
 }
 
 /// Signoff's corner, header, netlist and run folder, checked against the case.
@@ -186,8 +176,8 @@ pub fn run(case_path: &Path, options: &Options) -> Result<()> {
         let gnd = file.model.gnd_clamp.as_ref().context("no [GND Clamp]")?;
         let power = file.model.power_clamp.as_ref().context("no [POWER Clamp]")?;
         let this_split = table::clamp_split_error_pct(
-            (&gnd.v, &column_of(gnd, column)),
-            (&power.v, &column_of(power, column)),
+            (&gnd.v, gnd.column(column)),
+            (&power.v, power.column(column)),
             corner.vddio,
             &fresh_sweeps.v,
             &fresh_sweeps.hiz,
@@ -210,23 +200,23 @@ pub fn run(case_path: &Path, options: &Options) -> Result<()> {
         let model = &file.model;
         let gnd = model.gnd_clamp.as_ref().context("no [GND Clamp]")?;
         let power = model.power_clamp.as_ref().context("no [POWER Clamp]")?;
-        let (gnd_column, power_column) = (column_of(gnd, column), column_of(power, column));
         let mut states: Vec<(Sweep, &[f64], &[f64])> = vec![(Sweep::HighImpedance, &off_v, &off_current)];
         if let Some((_, sweeps)) = driven_sweeps.iter().find(|(driven, _)| driven == name) {
             states.extend(sweeps.iter().map(|(sweep, v, current)| (*sweep, &v[..], &current[..])));
         }
         for (sweep, v, current) in states {
-            let driver_table = match sweep {
+            let driver = match sweep {
                 Sweep::HighImpedance => None,
-                Sweep::Low => Some(model.pulldown.as_ref().with_context(|| format!("{} has no [Pulldown]", name))?),
-                Sweep::High => Some(model.pullup.as_ref().with_context(|| format!("{} has no [Pullup]", name))?),
+                Sweep::Low => {
+                    let table = model.pulldown.as_ref().with_context(|| format!("{} has no [Pulldown]", name))?;
+                    Some(table::Driver::Pulldown(&table.v, table.column(column)))
+                }
+                Sweep::High => {
+                    let table = model.pullup.as_ref().with_context(|| format!("{} has no [Pullup]", name))?;
+                    Some(table::Driver::Pullup(&table.v, table.column(column)))
+                }
             };
-            let driver_column = driver_table.map(|table| column_of(table, column));
-            let driver = driver_table.zip(driver_column.as_deref()).map(|(table, values)| match sweep {
-                Sweep::Low => table::Driver::Pulldown(&table.v, values),
-                _ => table::Driver::Pullup(&table.v, values),
-            });
-            let tables = table::StateTables { gnd: (&gnd.v, &gnd_column), power: (&power.v, &power_column), driver };
+            let tables = table::StateTables { gnd: (&gnd.v, gnd.column(column)), power: (&power.v, power.column(column)), driver };
             let (error, at) = table::state_error_pct(&tables, corner.vddio, v, current, table::UNSEEN_FLOOR)
                 .with_context(|| format!("unseen points of {} {} at {}", name, sweep.label(), corner.name))?;
             println!("* {} at {}: {} tables at {} unseen points, worst {:.3}% at {:.3} V", name, corner.name, sweep.label(), v.len(), error, at);

@@ -270,7 +270,7 @@ impl SweepGrid {
             bail!("a sweep grid needs a positive Vcc, not {}", vcc);
         }
         let (from, to, fine) = (simulation.knee_from, simulation.knee_to, simulation.knee_step);
-        if !(from > 0.0 && to > from && fine > 0.0 && fine <= to - from) {
+        if !(from > 0.0 && to > from && to.is_finite() && fine > 0.0 && fine <= to - from) {
             bail!("a knee window from {} V to {} V in steps of {} V holds no step", from, to, fine);
         }
 
@@ -1116,15 +1116,23 @@ mod tests {
         let data = ngspice_sweep("long", &SweepGrid { points: vec![-1.0, -0.9, -0.8, -0.7] });
         assert!(format!("{:#}", crate::parse::check_sweep(&data, "v(pad)", &[-1.0, -0.9, -0.8]).unwrap_err()).contains("4 rows"));
 
-        eprintln!("sweep grid: no Vcc, and a grid with nothing outside the rails, are refused");
+        eprintln!("sweep grid: no Vcc, and a grid of one point, are refused");
         let simulation = &case.simulation;
         assert!(SweepGrid::new(0.0, simulation).is_err() && SweepGrid::new(f64::NAN, simulation).is_err());
+        assert!(SweepGrid { points: vec![0.1] }.midpoints().is_err());
+
+        eprintln!("sweep grid: a knee window at the rail, ending at its start or without end, or a step just longer than the window, is refused; a step of the whole window passes");
+        let window = |from: f64, to: f64, step: f64| SweepGrid::new(3.3, &Simulation { knee_from: from, knee_to: to, knee_step: step, ..simulation.clone() });
+        for (from, to, step) in [(0.0, 1.5, 0.01), (0.25, 0.25, 0.01), (0.25, f64::INFINITY, 0.01), (0.25, 1.5, 0.0), (0.25, 1.5, 1.2501), (f64::NAN, 1.5, 0.01)] {
+            assert!(format!("{:#}", window(from, to, step).unwrap_err()).contains("knee window"), "{from} {to} {step}");
+        }
+        let whole = window(0.25, 1.5, 1.25).unwrap();
+        assert!(whole.points.contains(&-0.25) && whole.points.contains(&-1.5), "both ends of the window are points");
 
         eprintln!("sweep grid: a window that reaches past -Vcc keeps its points inside the sweep's ends");
         let small = SweepGrid::new(1.2, simulation).unwrap();
         assert_eq!((small.first(), small.last()), (-1.2, 2.4));
         assert!(small.points.windows(2).all(|pair| pair[1] - pair[0] > simulation.knee_step - 1e-9));
-        assert!(SweepGrid { points: vec![0.1] }.midpoints().is_err());
     }
 
     #[test]

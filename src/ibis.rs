@@ -34,6 +34,17 @@ pub struct IvTable {
     pub max: Vec<f64>,
 }
 
+impl IvTable {
+    /// One column: 0 for typ, 1 for min, 2 for max.
+    pub fn column(&self, index: usize) -> &[f64] {
+        match index {
+            0 => &self.typ,
+            1 => &self.min,
+            _ => &self.max,
+        }
+    }
+}
+
 /// VDDIO terminal current on a waveform's time points, positive into the buffer.
 #[derive(Clone, Debug)]
 pub struct Current {
@@ -841,13 +852,8 @@ fn push_pad_charge(lines: &mut Vec<String>, charge: &PadCharge) {
 /// The pad charge less its branches must keep a positive capacitance between every pair of rows.
 pub fn check_direct_capacitance(name: &str, charge: &PadCharge, branch: &PadBranch) -> Result<()> {
     for (index, column) in COLUMN_NAMES.iter().enumerate() {
-        let pick = |table: &IvTable| match index {
-            0 => table.typ.clone(),
-            1 => table.min.clone(),
-            _ => table.max.clone(),
-        };
-        let (vddio, ground) = (pick(&charge.vddio), pick(&charge.ground));
-        let total: Vec<f64> = vddio.iter().zip(&ground).map(|(a, b)| a + b).collect();
+        let (vddio, ground) = (charge.vddio.column(index), charge.ground.column(index));
+        let total: Vec<f64> = vddio.iter().zip(ground).map(|(a, b)| a + b).collect();
         let branches = columns_of(branch.vddio_capacitance)[index] + columns_of(branch.ground_capacitance)[index];
         let v = &charge.vddio.v;
         ensure!(charge.ground.v == *v, "model {name:?}: the two pad charge tables have different voltage rows");
@@ -1276,6 +1282,13 @@ pub(crate) mod tests {
     // Corner scales for typ, min (ss) and max (ff)
     const SCALE: [f64; 3] = [1.0, 0.8, 1.25];
     const SUPPLY: [f64; 3] = [1.8, 1.62, 1.98];
+
+    #[test]
+    fn iv_table_column_is_picked_by_index() {
+        eprintln!("iv table: columns 0, 1 and 2 are typ, min and max");
+        let table = IvTable { v: vec![0.0], typ: vec![1.0], min: vec![2.0], max: vec![3.0] };
+        assert_eq!([table.column(0), table.column(1), table.column(2)], [&[1.0][..], &[2.0], &[3.0]]);
+    }
 
     pub(crate) fn tmm(typ: f64, min: f64, max: f64) -> Tmm {
         Tmm { typ, min, max }

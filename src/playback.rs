@@ -415,14 +415,6 @@ fn charge_rows(context: &str, v: &[f64], q: &[f64]) -> Result<Vec<(f64, f64)>> {
     Ok(rows)
 }
 
-fn pick(table: &IvTable, index: usize) -> &[f64] {
-    match index {
-        0 => &table.typ,
-        1 => &table.min,
-        _ => &table.max,
-    }
-}
-
 fn columns(value: Tmm) -> [f64; 3] {
     [value.typ, value.min, value.max]
 }
@@ -454,14 +446,14 @@ impl Column {
                     Curve::new(
                         &format!("model {:?} {label} {name}", model.name),
                         &table.v,
-                        pick(table, index),
+                        table.column(index),
                     )
                 })
                 .transpose()
         };
         let charge_curve = |label: &str, table: &IvTable| -> Result<Option<Curve>> {
             let context = format!("model {:?} {label} {name}", model.name);
-            let rows = charge_rows(&context, &table.v, pick(table, index))?;
+            let rows = charge_rows(&context, &table.v, table.column(index))?;
             let (x, y): (Vec<f64>, Vec<f64>) = rows.into_iter().unzip();
             Curve::new(&context, &x, &y).map(Some)
         };
@@ -1167,7 +1159,7 @@ fn iv_rows(table: &IvTable) -> [Vec<(f64, f64)>; 3] {
             .v
             .iter()
             .copied()
-            .zip(pick(table, index).iter().copied())
+            .zip(table.column(index).iter().copied())
             .collect()
     })
 }
