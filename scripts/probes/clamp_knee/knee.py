@@ -60,15 +60,31 @@ def interp(x, y, at):
     return y[k] + slope * (at - x[k])
 
 
-def deck(session, kind, start, stop, step):
+def sweep_deck(session, kind, lines, settings=""):
+    """A session deck's sweep of one kind alone, with `lines` in place of its dc and wrdata lines.
+
+    The session's sweep is one dc line or several appended ones; every one goes, with the
+    appendwrite and wr_vecnames switches around them. "{vectors}" in `lines` is replaced by the
+    vectors that the session's own wrdata lines write. The deck ends inside .control.
+    """
     text = open(os.path.join(session, "deck.sp")).read()
     head = text[: text.index(".control")]
     block = text[text.index("* " + LABEL[kind]) :]
-    block = block[: block.index("rusage all")]
-    block = re.sub(r"\ndc vpad .*\n", f"\ndc vpad {start:.6f} {stop:.6f} {step:.6f}\n", block)
-    block = re.sub(r"\nwrdata (\S+) .*\n", r"\nwrdata dense.txt v(pad) i(vpad)\n", block)
-    control = ".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\nunset ngbehavior\nsource .spiceinit\n"
-    return head + control + block + ".endc\n.end\n"
+    block = block[: block.index("rusage all")].splitlines()
+
+    # Cut from the first dc line to the last wrdata line
+    first = next(k for k, line in enumerate(block) if line.startswith("dc vpad "))
+    last = max(k for k, line in enumerate(block) if line.startswith("wrdata "))
+    vectors = block[last].split(None, 2)[2]
+    tail = [line for line in block[last + 1 :] if line not in ("set wr_vecnames", "unset appendwrite")]
+    block = block[:first] + [line.replace("{vectors}", vectors) for line in lines] + tail
+    control = ".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\n" + settings + "unset ngbehavior\nsource .spiceinit\n"
+    return head + control + "\n".join(block) + "\n"
+
+
+def deck(session, kind, start, stop, step):
+    lines = [f"dc vpad {start:.6f} {stop:.6f} {step:.6f}", "wrdata dense.txt v(pad) i(vpad)"]
+    return sweep_deck(session, kind, lines) + ".endc\n.end\n"
 
 
 def run(session, kind, start, stop, step):

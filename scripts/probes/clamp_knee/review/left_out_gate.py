@@ -1,17 +1,17 @@
 #!/usr/bin/env python3
 # iv_knee figure of the left-out models at their own grid midpoints
+import os
 import sys
 import numpy as np
 
-sys.path.insert(0, "/work/main/scripts/probes/clamp_knee")
+from merge_sim import BUILD, VCC, CORNERS, load, pad_axis, lin
 import knee
-from merge_sim import VCC, CORNERS, load, pad_axis, lin
 
 COLUMN = {"tt": 0, "ss": 1, "ff": 2}
 KINDS = {"input_only": [], "open_drain_low": ["low"], "strong_fast": ["low", "high"], "weak_pullup": ["low", "high"]}
 
 for configuration, kinds in KINDS.items():
-    found = knee.tables(f"/work/main/build/ibis/left_out/{configuration}.ibs")
+    found = knee.tables(os.path.join(BUILD, "ibis", "left_out", f"{configuration}.ibs"))
     for corner in CORNERS:
         vcc, column = VCC[corner], COLUMN[corner]
         hiz = load(configuration, "hiz", corner)

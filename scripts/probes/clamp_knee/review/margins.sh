@@ -1,6 +1,6 @@
 #!/bin/sh
 # Margins of the planned window, step and rows
-cd /tmp/review22
+cd "$(dirname "$0")"
 
 echo "window and step, worst merged figure over the three corners" > merge_window_margin.out
 for knee in 0.25,1.5,0.01 0.3,1.5,0.01 0.35,1.5,0.01 0.25,1.2,0.01 0.25,1.0,0.01 0.25,1.5,0.02 0.25,1.5,0.03; do

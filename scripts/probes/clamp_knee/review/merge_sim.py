@@ -1,11 +1,21 @@
 #!/usr/bin/env python3
 # Planned knee grid and merge against dense sweeps
 import argparse
+import os
+import sys
+
 import numpy as np
 
 VCC = {"tt": 3.3, "ss": 2.97, "ff": 3.63}
 CORNERS = ("tt", "ss", "ff")
-DENSE = "/tmp/knee"
+
+# Find the project from this folder; the dense sweeps and the run folders are scratch
+HERE = os.path.dirname(os.path.abspath(__file__))
+ROOT = os.path.abspath(os.path.join(HERE, "..", "..", "..", ".."))
+BUILD = os.environ.get("BUILD", os.path.join(ROOT, "build"))
+DENSE = os.environ.get("DENSE", "/tmp/knee")
+WORK = os.environ.get("WORK", "/tmp/review22")
+sys.path.insert(0, os.path.dirname(HERE))
 STEP = 0.005
 
 

@@ -1,7 +1,9 @@
 #!/usr/bin/env python3
 # Terminal currents on the planned grid against dense sweeps
 import numpy as np
-from merge_sim import VCC, CORNERS, grid_index, lin
+import os
+
+from merge_sim import VCC, CORNERS, WORK, grid_index, lin
 
 GROUPS = {
     "pad": ["i(vpad)"],
@@ -15,7 +17,7 @@ GROUPS = {
 def main():
     for corner in CORNERS:
         vcc = VCC[corner]
-        path = f"/tmp/review22/rail/driver_off_hiz_{corner}/rail.txt"
+        path = os.path.join(WORK, "rail", f"driver_off_hiz_{corner}", "rail.txt")
         names = open(path).readline().split()
         data = np.loadtxt(path, skiprows=1)
         pad = data[:, names.index("v(pad)")]

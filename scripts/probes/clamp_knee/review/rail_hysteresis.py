@@ -1,6 +1,10 @@
 #!/usr/bin/env python3
 # Input-buffer step in the VDDIO terminal current, both sweep directions
+import os
+
 import numpy as np
+
+from merge_sim import WORK
 
 
 def read(path):
@@ -17,8 +21,8 @@ def jump(pad, current):
     return pad[k], pad[k + 1], current[k] * 1e3, current[k + 1] * 1e3
 
 
-up = read("rail/driver_off_hiz_tt/rail.txt")
-down = read("rail/reverse_tt/reverse.txt")
+up = read(os.path.join(WORK, "rail/driver_off_hiz_tt/rail.txt"))
+down = read(os.path.join(WORK, "rail/reverse_tt/reverse.txt"))
 print("tt driver off, VDDIO terminal current into the buffer, largest jump between 5 mV points in 0..Vcc:")
 print("  upward sweep   %.3f -> %.3f V: %.3f -> %.3f mA" % jump(up[0], up[1]))
 print("  downward sweep %.3f -> %.3f V: %.3f -> %.3f mA" % jump(down[0], down[1]))

@@ -1,9 +1,13 @@
 #!/usr/bin/env python3
 # Input-buffer current step in the VDDIO terminal
+import os
+
 import numpy as np
 
+from merge_sim import WORK
+
 for corner, vcc in (("tt", 3.3), ("ss", 2.97), ("ff", 3.63)):
-    path = f"rail/driver_off_hiz_{corner}/rail.txt"
+    path = os.path.join(WORK, "rail", f"driver_off_hiz_{corner}", "rail.txt")
     names = open(path).readline().split()
     data = np.loadtxt(path, skiprows=1)
     pad = data[:, names.index("v(pad)")]

@@ -1,7 +1,7 @@
 #!/bin/sh
 # Split sweeps, three at a time
-cd /tmp/review22
-run() { python3 split_sweep.py "$1" "$2" "$3" "/tmp/knee/$4_$2_$3.txt" > "split_$1_$2_$3.out" 2>&1; }
+cd "$(dirname "$0")"
+run() { python3 split_sweep.py "$1" "$2" "$3" "${DENSE:-/tmp/knee}/$4_$2_$3.txt" > "split_$1_$2_$3.out" 2>&1; }
 for corner in tt ss ff; do
   run driver_off hiz $corner input_only &
   run strong_fast low $corner strong_fast &

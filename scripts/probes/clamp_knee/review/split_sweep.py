@@ -8,9 +8,9 @@ import sys
 
 import numpy as np
 
-VCC = {"tt": 3.3, "ss": 2.97, "ff": 3.63}
-LABEL = {"hiz": "high-impedance sweep", "low": "output low sweep", "high": "output high sweep"}
-RUNS = "/work/main/build/runs"
+from merge_sim import BUILD, VCC, WORK
+import knee
+
 STEP = 0.005
 
 
@@ -31,28 +31,21 @@ def runs_of(vcc, knee_from=0.25, knee_to=1.5, knee_step=0.01):
 
 
 def deck(session, kind, corner):
-    text = open(os.path.join(session, "deck.sp")).read()
-    head = text[: text.index(".control")]
-    block = text[text.index("* " + LABEL[kind]):]
-    block = block[: block.index("rusage all")]
     lines = []
     for start, stop, step in runs_of(VCC[corner]):
         lines.append(f"dc vpad {start:.6f} {stop + step / 2:.6f} {step:.6f}")
         lines.append("wrdata split.txt v(pad) i(vpad) i(vvddio) i(vvssio)")
-    block = re.sub(r"\ndc vpad .*\n", "\n" + "\n".join(lines) + "\n", block)
-    block = re.sub(r"\nwrdata sweep_\S+ .*\n", "\n", block)
-    control = ".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\nset appendwrite\nunset ngbehavior\nsource .spiceinit\n"
-    return head + control + block + ".endc\n.end\n"
+    return knee.sweep_deck(session, kind, lines, settings="set appendwrite\n") + ".endc\n.end\n"
 
 
 def main():
     session_name, kind, corner = sys.argv[1:4]
     dense_name = sys.argv[4]
-    folder = f"/tmp/review22/split/{session_name}_{kind}_{corner}"
+    folder = os.path.join(WORK, "split", f"{session_name}_{kind}_{corner}")
     if "--reuse" not in sys.argv:
         shutil.rmtree(folder, ignore_errors=True)
         os.makedirs(folder)
-        session = os.path.join(RUNS, session_name, corner)
+        session = os.path.join(BUILD, "runs", session_name, corner)
         shutil.copy(os.path.join(session, ".spiceinit"), folder)
         open(os.path.join(folder, "deck.sp"), "w").write(deck(session, kind, corner))
         print(f"running {folder}", flush=True)

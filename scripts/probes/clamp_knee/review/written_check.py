@@ -1,18 +1,18 @@
 #!/usr/bin/env python3
 # Written tables against dense sweeps
+import os
 import sys
 import numpy as np
 
-sys.path.insert(0, "/work/main/scripts/probes/clamp_knee")
+from merge_sim import BUILD, VCC, CORNERS, load, pad_axis, lin
 import knee
-from merge_sim import VCC, CORNERS, load, pad_axis, lin
 
 COLUMN = {"tt": 0, "ss": 1, "ff": 2}
 
 
 def main():
     configuration, kinds, floor = sys.argv[1], [k for k in sys.argv[2].split(",") if k], float(sys.argv[3])
-    found = knee.tables(f"/work/main/build/ibis/left_out/{configuration}.ibs")
+    found = knee.tables(os.path.join(BUILD, "ibis", "left_out", f"{configuration}.ibs"))
     print(f"{configuration}: written tables, floor {floor * 1e3:g} mA")
     for corner in CORNERS:
         vcc, column = VCC[corner], COLUMN[corner]

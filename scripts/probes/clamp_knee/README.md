@@ -2,7 +2,7 @@
 
 These probes are behind design review rows WR-73 to WR-79.
 
-`knee.py` reruns one sweep of a main job's session deck (`build/runs/`) in 5 mV steps from -Vcc to 2Vcc and compares the transistor's pad current with the written model, read as an IBIS simulator reads it. It measured the miss of the 99-step grid and the knee windows in `changed_plan.md`:
+`knee.py` reruns one sweep of a main job's session deck (`build/runs/`) in 5 mV steps from -Vcc to 2Vcc and compares the transistor's pad current with the written model, read as an IBIS simulator reads it. It puts one dense `dc` line in place of the session's sweep lines, whether the session runs one `dc` line per sweep or appends several, and the review's scripts build their decks the same way. It measured the miss of the 99-step grid and the knee windows in `changed_plan.md`:
 
 ```sh
 python3 scripts/probes/clamp_knee/knee.py build input_only hiz --dump /tmp/knee

@@ -1,6 +1,6 @@
 # Clamp knee plan review
 
-This folder holds a review of the changed I-V sweep plan in `/work/main/scripts/probes/clamp_knee/changed_plan.md`. The planned grid, the clamp split, the clamp removal and the greedy merge to 100 rows were rebuilt in Python from the 5 mV transistor sweeps in `/tmp/knee`, and the written tables were then scored against those sweeps at every point that the grid did not hold. The scoring follows the plan's `iv_knee` row, so an error is given in percent of the transistor's current taken as at least 2 mA. The split `dc` lines, the endpoints of each run and the VDDIO terminal current were run in ngspice 45 from the main job's session decks, one thread per run and three runs at a time.
+This folder holds a review of the changed I-V sweep plan in `../changed_plan.md`. The planned grid, the clamp split, the clamp removal and the greedy merge to 100 rows were rebuilt in Python from the 5 mV transistor sweeps in `/tmp/knee`, and the written tables were then scored against those sweeps at every point that the grid did not hold. The scoring follows the plan's `iv_knee` row, so an error is given in percent of the transistor's current taken as at least 2 mA. The split `dc` lines, the endpoints of each run and the VDDIO terminal current were run in ngspice 45 from the main job's session decks, one thread per run and three runs at a time.
 
 The tables here are a reconstruction and were not made by efferent-drive itself. The [GND Clamp] holds the high-impedance current below Vcc/2 and the [POWER Clamp] holds it from Vcc/2 up. A column at a row taken from another corner's grid is read from its own sweep by linear interpolation and is extrapolated linearly outside that sweep. The merge adds, one at a time, the sweep point that errs most in any column, scored by |error| / max(|I|, 2 mA). An absolute-error merge gives the same verdicts (`merge_*_absolute.out`).
 
@@ -30,10 +30,13 @@ The tables here are a reconstruction and were not made by efferent-drive itself.
 
 ## Rerunning
 
-You can rerun everything from this folder. The split sweeps and the dense terminal sweeps need ngspice and take about 6 minutes with three runs at once.
+The scripts find the project from this folder and read the main job's `build/` (another with `BUILD=`). `merge_sim.py` and `split_all.sh` read 5 mV sweeps that `../knee.py --dump` writes to `/tmp/knee` (another with `DENSE=`). The ngspice run folders go to `/tmp/review22` (another with `WORK=`), and the shell scripts write their `.out` files into this folder. The split sweeps and the dense terminal sweeps take about 6 minutes with three runs at once.
 
 ```sh
-cd /tmp/review22
+cd scripts/probes/clamp_knee/review
+for sweep in "input_only hiz" "strong_fast low" "strong_fast high" "weak_pullup low" "weak_pullup high" "open_drain_low low"; do
+  python3 ../knee.py ../../../../build $sweep --dump /tmp/knee
+done
 ./split_all.sh
 for corner in tt ss ff; do python3 rail_dense.py driver_off hiz $corner & done; wait
 python3 merge_sim.py weak_pullup
@@ -45,12 +48,8 @@ python3 rail_check.py
 python3 rail_spike.py
 ```
 
-The reverse sweep for `rail_hysteresis.py` is `rail/reverse_tt/deck.sp`, which is the tt terminal deck with `dc vpad 3.3 0 -0.005`. The endpoint and append decks in `endpoints` run on their own with `ngspice -b`.
+The decks in `split/` and `rail/` are those that the scripts wrote from the session decks of the main job before the knee grid, which ran one `dc` line per sweep. From the session decks of a later main job, which append five `dc` lines, the scripts write the same decks apart from the build folder's path (compared deck by deck against the main job of the CI run of commit 808a16b). Rerun so, with the tt high-impedance sweep of `../knee.py`, `split_sweep.py driver_off hiz tt` printed `split_driver_off_hiz_tt.out` again to the last digit. `written_check.out` and `left_out_gate.out` score the models written on the 99-step grid; rerun on a later build, the two scripts score that build's models. The reverse sweep for `rail_hysteresis.py` is `rail/reverse_tt/deck.sp`, which is the tt terminal deck with `dc vpad 3.3 0 -0.005`. The endpoint and append decks in `endpoints` run on their own with `ngspice -b`.
 
 ## Not done
 
 The project's own code was not run, so its split, clamp removal and merge were not checked against the reconstruction here. Signoff and its netlist were not run, and the corner it uses was not read. The driven states were not swept downward, so hysteresis was checked only for the driver-off terminal currents. Other VDDIO levels and other temperatures were not tried. The printed precision of the written tables was not checked.
-
-## House style
-
-> Style. The code and documents should read as if a chip team had written them for its members. That is far looser than this brief or the plan. Reuse their facts and identifiers, and phrase things afresh. Much of the code can go without comments. Roughly three quarters of the comments are bare labels, two to five words long and without a period, naming the step or group below. Explain only what an experienced engineer would not expect, such as a hazard, a workaround, a timing exception or an unusual value, and do it in a plain sentence or two that gives the action and then the reason. Routine lines need no defence, and a comment should not refer the reader to this brief, the plan or the spec. A file does not begin by summarizing its ports, timing, options, steps or tests. New names use whole words (loop indices, symbols and standard abbreviations are fine), and steps are separated by blank lines. Documents are brief, in complete and natural sentences, with the usual headings. They begin with the design, not with an outline of what follows, and cover normal operation ahead of special cases. Ports, registers and results go in tables. Any number or rule that verification needs is given, once, and common knowledge in the field is omitted. Avoid stringing facts along with dashes, colons or semicolons. A colon may introduce a list, and an example, unit or signal name may go in parentheses. Write ordinary engineering English, in which the passive voice is normal, as are "must", "can", "will", "note that", "because" and "to avoid". Choose the customary term (testbench, PDK, asserted, is placed, contains). Use possessives, "never", "every", "own", "exactly" and the pattern "X, so Y" sparingly. Make up no author, company, date, review or experiment, and put in no deliberate typo, dead code or fake TODO. Requirements of the project or of a file format come first, for example naming conventions, written reasons, citations, caveats, a shebang or the title line of a SPICE deck. Style is not checked in CI. In this team a source file begins with nothing but a title a few words long, and each small step has a short comment above it that begins with a verb. Tests and scripts report their progress as they run. The documents are written as a user guide and address the reader as "you".
